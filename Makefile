@@ -4,9 +4,9 @@ VENV := .venv
 SIM := build/sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv test unit signoff mission clean
+.PHONY: all rtl venv layout test unit signoff mission clean
 
-all: rtl
+all: rtl layout
 
 venv: $(VENV)/ready
 
@@ -23,6 +23,17 @@ build/rtl/tr_control.vvp: rtl/tr_control.sv rtl/build.sh
 build/rtl/mission_top.vvp: benches/mission_top.sv benches/mission_stimulus.sv rtl/tr_control.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s mission_top -o $@ $^
+
+# the drawn core, from the Magic scripts under layout/
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := shunt_switch trim_bank
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 unit: venv
 	PYTHONPATH=python python3 -m pytest -q tests

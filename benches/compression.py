@@ -17,9 +17,9 @@ from rfcore import F0
 
 POWERS_DBM = (0.0, 6.0, 12.0, 18.0, 24.0)
 STRESS_DBM = 18.0
-# VPUMP can sit near 5.2 V in silicon (VREF +2 %, comparator offset, ripple), so the
+# VPUMP can sit near 5.25 V in silicon (VREF +2 %, comparator offset, ripple), so the
 # stress run is repeated there; loss and compression stay at the bottom of the window.
-VPUMP_STRESS = 5.2
+VPUMP_STRESS = 5.25
 STOP = 15e-9
 CYCLES = 10
 def deck(corner, code, p_dbm, vpump):
@@ -69,8 +69,8 @@ def main():
     print_figure("p1db_dbm", p1db)
     stress_low = results[POWERS_DBM.index(STRESS_DBM)]
     stress_high = results[-1]
-    print_figure("vmax_485_v", stress_low[1])
-    print_figure("vmax_520_v", stress_high[1])
+    print_figure("vmax_480_v", stress_low[1])
+    print_figure("vmax_525_v", stress_high[1])
     worst = max(stress_low, stress_high, key=lambda r: r[1])
     print(f"largest pair at {STRESS_DBM:g} dBm: {worst[2][0]} to {worst[2][1]}")
     print_figure("vmax_v", worst[1])
