@@ -4,7 +4,7 @@ VENV := .venv
 SIM := build/sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout test unit signoff mission clean
+.PHONY: all rtl venv layout test unit signoff mission crossings long-stress clean
 
 all: rtl layout
 
@@ -48,6 +48,14 @@ signoff: rtl venv
 mission: rtl venv
 	signoff sim $(CONFIG) mission --corner tt --out $(SIM)/mission
 	PYTHONPATH=python python3 benches/plot_mission.py $(SIM)/mission doc/plots
+
+# records outside CI: the shortest benches at the corner crossings, and the 18 dBm stress held
+# for 1.5 us at ff_hot
+crossings: rtl venv
+	bash crossings/run.sh
+
+long-stress: venv
+	signoff sim crossings/crossings.toml long_stress --corner ff_hot --samples 0 --out build/long_stress
 
 clean:
 	rm -rf build

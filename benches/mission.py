@@ -32,7 +32,7 @@ def build(corner, codes):
     body = wholechip.includes(corner) + wholechip.supplies(corner.vdd, corner.vccd) + \
         wholechip.pins(corner, codes["tx"], codes["rx"]) + \
         wholechip.logic(top="mission_top", inputs=["ready"], outputs=["d_en", "d_mode", "d_btx", "d_bant"]) + \
-        wholechip.switch() + [
+        wholechip.switch(corner) + [
         "* radio controller and RF bursts of the testbench",
         "adrive [d_en d_mode] [en_cell mode_cell] output_bridge",
         "ren en_cell en 1k",

@@ -14,7 +14,7 @@ vclk CLK_SOURCE 0 pulse(0 {vdd_level} 0.62u 1n 1n 49n 100n)
 rclk CLK_SOURCE CLK 100
 vrun RUN_SOURCE 0 pwl(0 0 1.5u 0 1.501u {vdd_level})
 rrun RUN_SOURCE RUN 1k
-vref VREF_SOURCE 0 pwl(0 0 0.5u 1.2)
+vref VREF_SOURCE 0 pwl(0 0 0.5u {vref})
 rref VREF_SOURCE VREF 1k
 
 * blocks
@@ -33,12 +33,14 @@ set num_threads=1
 save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.fly1) v(xpump.fly2) v(xpump.gate1) v(xpump.gate2) v(xpump.lift1) v(xpump.lift2)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
-tran 0.2n 10u 0 0.2n
++ v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
++ v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
+tran 0.2n 8u 0 0.5n
 
 let run_time = 1.5u
-let final_start = 8u
-let final_stop = 10u
-let vdd_final = 3.3
+let final_start = 6u
+let final_stop = 8u
+let vdd_final = 0
 meas tran vdd_final avg v(VDD) from=$&final_start to=$&final_stop
 let half = vdd_final / 2
 
@@ -52,6 +54,18 @@ if vpump_final > 0
   if vpump_pp >= 0
     let ripple = 100 * vpump_pp / vpump_final
     echo ripple_pct = $&ripple
+  end
+end
+
+* regulation window, lowest and highest VPUMP once regulating
+let vpump_low = -1
+meas tran vpump_low min v(VPUMP) from=$&final_start to=$&final_stop
+let vpump_high = -1
+meas tran vpump_high max v(VPUMP) from=$&final_start to=$&final_stop
+if vpump_low > 0
+  if vpump_high > 0
+    echo vpump_low_v = $&vpump_low
+    echo vpump_high_v = $&vpump_high
   end
 end
 
@@ -138,6 +152,22 @@ let forward = max(forward, -v(PH1))
 let forward = max(forward, -v(PH2))
 let forward = max(forward, v(PH1) - v(VDD))
 let forward = max(forward, v(PH2) - v(VDD))
+let forward = max(forward, v(xdriver.dl1) - v(VDD))
+let forward = max(forward, -v(xdriver.dl1))
+let forward = max(forward, v(xdriver.dl2) - v(VDD))
+let forward = max(forward, -v(xdriver.dl2))
+let forward = max(forward, v(xdriver.dl3) - v(VDD))
+let forward = max(forward, -v(xdriver.dl3))
+let forward = max(forward, v(xdriver.clkd) - v(VDD))
+let forward = max(forward, -v(xdriver.clkd))
+let forward = max(forward, v(xdriver.d11) - v(VDD))
+let forward = max(forward, -v(xdriver.d11))
+let forward = max(forward, v(xdriver.d12) - v(VDD))
+let forward = max(forward, -v(xdriver.d12))
+let forward = max(forward, v(xdriver.d21) - v(VDD))
+let forward = max(forward, -v(xdriver.d21))
+let forward = max(forward, v(xdriver.d22) - v(VDD))
+let forward = max(forward, -v(xdriver.d22))
 * The supply ramp is reported on its own line. Below |Vtp| no device can carry VPUMP
 * along with VDD, so the precharge junction takes the reservoir current there.
 let well_forward = -10
@@ -152,9 +182,10 @@ if well_forward_ramp > -10
 end
 
 * one transfer for every low decision
-* A transfer belongs to the decision whose PUMP pulse rose less than 20 ns before it.
-* Decisions are counted up to 9.95 us and transfers up to 9.965 us, both clear of the
-* clock edge at 9.97 us.
+* A transfer belongs to the decision whose PUMP pulse rose less than 20 ns before it. The counts
+* are means over the record times its length, so they are compared with a half-count margin.
+* Decisions are counted up to 7.95 us and transfers up to 7.965 us, both clear of the
+* clock edge at 7.97 us.
 let samples = length(time)
 let later = time[1,samples-1]
 let pump_high = v(PUMP) gt half
@@ -164,8 +195,8 @@ let pump_rise = (pump_high[1,samples-1] - pump_high[0,samples-2]) gt 0.5
 let ph1_rise = (ph1_high[1,samples-1] - ph1_high[0,samples-2]) gt 0.5
 let ph2_rise = (ph2_high[1,samples-1] - ph2_high[0,samples-2]) gt 0.5
 let transfer_rise = ph1_rise + ph2_rise
-let decision_window = (later gt run_time) and (later lt 9.95u)
-let transfer_window = (later gt run_time) and (later lt 9.965u)
+let decision_window = (later gt run_time) and (later lt 7.95u)
+let transfer_window = (later gt run_time) and (later lt 7.965u)
 let low_decisions = mean(pump_rise * decision_window) * length(later)
 let transfers = mean(transfer_rise * transfer_window) * length(later)
 let matched = 0
@@ -179,7 +210,7 @@ while k < 400
     meas tran decision_time when v(PUMP)=$&half rise=$&k td=$&run_time
     let going = 0
     if decision_time > 0
-      if decision_time < 9.95u
+      if decision_time < 7.95u
         let going = 1
       end
     end
@@ -190,7 +221,7 @@ while k < 400
     let count = mean(transfer_rise * in_window) * length(later)
     let matched = matched + count
     let counted = counted + 1
-    if count ne 1
+    if abs(count - 1) > 0.5
       let not_one = not_one + 1
     end
   end
@@ -199,7 +230,7 @@ end
 let unasked = transfers - matched
 echo low_decisions = $&low_decisions
 echo transfers = $&transfers
-if counted eq low_decisions
+if abs(counted - low_decisions) < 0.5
   echo decisions_without_one_transfer = $&not_one
   echo transfers_not_asked = $&unasked
   if low_decisions > 0

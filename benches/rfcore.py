@@ -13,6 +13,10 @@ VPUMP_BENCH = 4.80
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 UNTRIMMED_CODE = 4
+# Magic's sky130A rules extract 120 aF/um2 of area capacitance for p-well over deep n-well and
+# for deep n-well over substrate
+MAGIC_WELL_CAP = 1.2e-4
+DRAWN = {"shunt_switch": "switch_cmagic", "trim_bank": "bank_cmagic"}
 
 
 class Corner:
@@ -29,6 +33,18 @@ class Corner:
             self.folder = Path(env["SIGNOFF_DIR"])
         except KeyError as missing:
             raise SystemExit(f"sign-off variable {missing} is not set")
+        self.wells = well_params(Path(self.netlist).read_text())
+
+
+def well_params(netlist):
+    """rf_core parameters that keep the well junctions of an extracted block from counting twice."""
+    words = []
+    for cell, param in DRAWN.items():
+        if f".subckt {cell} " not in netlist:
+            raise SystemExit(f"the netlist holds no {cell}")
+        extracted = f"* {cell}, extracted by Magic" in netlist
+        words.append(f"{param}={MAGIC_WELL_CAP if extracted else 0}")
+    return " ".join(words)
 
 
 def code_bits(code):
@@ -51,7 +67,8 @@ def core_deck(title, corner, analyses, vdd, vpump=VPUMP_BENCH, tx_code=UNTRIMMED
         f".include {ROOT}/circuits/rf_core.spice",
         f"vdd vdd 0 {vdd}",
         f"vpump vpump 0 {vpump}",
-        "xcore tx rx ant gtx btx grx brx gt0 bt0 gt1 bt1 gt2 bt2 gr0 br0 gr1 br1 gr2 br2 vdd 0 rf_core",
+        "xcore tx rx ant gtx btx grx brx gt0 bt0 gt1 bt1 gt2 bt2 gr0 br0 gr1 br1 gr2 br2 vdd 0 rf_core "
+        + corner.wells,
     ]
     controls = {"ctx": tx_on, "crx": rx_on}
     for bit, level in enumerate(code_bits(tx_code)):

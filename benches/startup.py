@@ -1,6 +1,7 @@
 """startup bench: the whole tr_switch from supply ramp through regulation, and power-up with EN low."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
@@ -17,17 +18,21 @@ import wholechip
 from rfcore import F0
 
 EN_AT = 1e-6
-STOP = 12e-6
+STOP = 9e-6
 STEP_AT = 5e-6
-FINAL_WINDOW = 4e-6
-FORWARD_LIMIT = 0.3
+FINAL_WINDOW = 3e-6
+# A mismatch sample only needs the largest terminal pair through start-up and regulation.
+SAMPLE_STOP = 7e-6
+SAMPLE_WINDOW = 2e-6
 SIGNALS = ["xip.vpump", "xip.ph1", "reg_ok", "ready", "xip.gtx", "xip.grx", "vdd", "vccd"]
-# power-up with EN low, in either supply order, with VREF only after EN
+# power-up with EN low, in either supply order and at a slow ramp, with VREF only after EN
 RAMP = wholechip.RAMP
-POWERUP = {"vdd_first": ((0.0, RAMP), (0.3e-6, RAMP)), "vccd_first": ((0.3e-6, RAMP), (0.0, RAMP))}
-POWERUP_EN = 1.0e-6
-POWERUP_VREF = 2.5e-6
-POWERUP_STOP = 4.0e-6
+SLOW_RAMP = 10e-6
+POWERUP = {
+    "vdd_first": ((0.0, RAMP), (0.3e-6, RAMP), 0.6e-6, 1.6e-6, 2.0e-6),
+    "vccd_first": ((0.3e-6, RAMP), (0.0, RAMP), 0.6e-6, 1.6e-6, 2.0e-6),
+    "slow_ramp": ((0.0, SLOW_RAMP), (0.0, SLOW_RAMP), 10.1e-6, 10.5e-6, 10.8e-6),
+}
 
 
 def whole_body(corner, codes, vdd_ramp=(0.0, wholechip.RAMP), vccd_ramp=(0.0, wholechip.RAMP),
@@ -35,7 +40,7 @@ def whole_body(corner, codes, vdd_ramp=(0.0, wholechip.RAMP), vccd_ramp=(0.0, wh
     return wholechip.includes(corner) + \
         wholechip.supplies(corner.vdd, corner.vccd, vdd_ramp, vccd_ramp) + \
         wholechip.pins(corner, codes["tx"], codes["rx"], vref_at=vref_at) + \
-        wholechip.logic() + wholechip.switch() + [
+        wholechip.logic() + wholechip.switch(corner) + [
         f"ven en_s 0 pwl(0 0 {en_at} 0 {en_at + 1e-9} {corner.vccd})",
         "ren en_s en 1k",
         "vmode mode_s 0 dc 0",
@@ -53,9 +58,21 @@ def listing(corner, codes):
     return rfcore.run_ngspice(corner.folder, "listing", deck)
 
 
-def regulation(corner, codes, pairs, forward):
-    control = [f"option temp={corner.temp}", f"tran 0.5n {STOP} 0 2n",
-               "write regulation.raw " + " ".join(f"v({name})" for name in SIGNALS) + " i(vsvdd)"]
+def on_gates(codes):
+    """Gate nodes that are on once the receive mode is reached: the TX switch and the set trim bits."""
+    nodes = ["xip.xcore.xswt.g"]
+    units = {0: ["xu0"], 1: ["xu1a", "xu1b"], 2: ["xu2a", "xu2b", "xu2c", "xu2d"]}
+    for bank, code in (("xtrimt", codes["tx"]), ("xtrimr", codes["rx"])):
+        for bit, level in enumerate(rfcore.code_bits(code)):
+            if level:
+                nodes += [f"xip.xcore.{bank}.{unit}.g" for unit in units[bit]]
+    return nodes
+
+
+def regulation(corner, codes, pairs, forward, stop):
+    saved = SIGNALS + on_gates(codes)
+    control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
+               "write regulation.raw " + " ".join(f"v({name})" for name in saved) + " i(vsvdd)"]
     control += stress.maxima_commands(pairs, "pair")
     control += stress.maxima_commands(forward, "junction", signed=True)
     deck = wholechip.deck(f"startup at {corner.name}", whole_body(corner, codes), control)
@@ -84,18 +101,22 @@ def loss_at(corner, codes, levels):
     return max(abs(loss[0, mode] - loss[1, mode]) for mode in rf.TRIM_DRIVE)
 
 
-def powerup_errors(corner, codes, name, ramps):
-    body = whole_body(corner, codes, vdd_ramp=ramps[0], vccd_ramp=ramps[1], en_at=POWERUP_EN,
-                      vref_at=POWERUP_VREF)
-    control = [f"option temp={corner.temp}", f"tran 0.5n {POWERUP_STOP} 0 2n",
+def powerup(corner, codes, name, case, forward):
+    """Errors of one power-up with EN low, and the most forward junction during it."""
+    vdd_ramp, vccd_ramp, en_at, vref_at, stop = case
+    body = whole_body(corner, codes, vdd_ramp=vdd_ramp, vccd_ramp=vccd_ramp, en_at=en_at,
+                      vref_at=vref_at)
+    control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
                f"write {name}.raw " + " ".join(f"v({signal})" for signal in SIGNALS)]
-    rfcore.run_ngspice(corner.folder, name, wholechip.deck(f"power-up, {name}", body, control))
+    control += stress.maxima_commands(forward, "junction", signed=True)
+    log = rfcore.run_ngspice(corner.folder, name, wholechip.deck(f"power-up, {name}", body, control))
+    junction = stress.read_maxima(log, "junction", len(forward))
     data = raw.read_raw(corner.folder / f"{name}.raw")
     t = data["time"].real
     wave = {signal: data[f"v({signal})"].real for signal in SIGNALS}
-    up = max(start + length for start, length in ramps)
+    up = max(start + length for start, length in (vdd_ramp, vccd_ramp))
     powered = t >= up
-    before_vref = powered & (t < POWERUP_VREF)
+    before_vref = powered & (t < vref_at)
     errors = 0
     # both switches on from the moment both supplies are up until regulation can start
     errors += int(np.any(wave["xip.gtx"][before_vref] < 0.5 * corner.vdd))
@@ -103,47 +124,74 @@ def powerup_errors(corner, codes, name, ramps):
     # no pump transfer and no READY before VREF is valid
     ph1 = wave["xip.ph1"] > 0.5 * corner.vdd
     errors += int(np.any(ph1[before_vref][1:] != ph1[before_vref][:-1]))
-    errors += int(np.any(wave["ready"][t < POWERUP_VREF] > 0.5 * corner.vccd))
+    errors += int(np.any(wave["ready"][t < vref_at] > 0.5 * corner.vccd))
     # VPUMP held near VDD by the precharge while the pump waits
     errors += int(np.any(wave["xip.vpump"][before_vref] > corner.vdd + 0.3))
-    print(f"power-up {name}: {errors} errors")
-    return errors
+    worst = max(junction, key=junction.get)
+    print(f"power-up {name}: {errors} errors, most forward junction {worst[0]} over {worst[1]} "
+          f"at {junction[worst]:.3f} V")
+    return errors, junction[worst]
 
 
 def main():
     corner = rfcore.Corner()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
+    stop, window_length = (SAMPLE_STOP, SAMPLE_WINDOW) if sample else (STOP, FINAL_WINDOW)
     codes = rf.trim_search(corner)
     wholechip.stage_logic(corner.folder)
     log = listing(corner, codes)
     pairs, _ = stress.device_pairs(log)
     forward = stress.junctions(log)
-    data, maxima, junction = regulation(corner, codes, pairs, forward)
+    # the power-up transients run beside the start-up run, one ngspice process each
+    pool = ThreadPoolExecutor(len(POWERUP))
+    powerups = {} if sample else {name: pool.submit(powerup, corner, codes, name, case, forward)
+                                  for name, case in POWERUP.items()}
+    data, maxima, junction = regulation(corner, codes, pairs, forward, stop)
 
     t = data["time"].real
     vpump = data["v(xip.vpump)"].real
     idd = -data["i(vsvdd)"].real
-    window = (STOP - FINAL_WINDOW, STOP)
-    final = float(np.mean(vpump[(t >= window[0]) & (t <= window[1])]))
-    print_figure("vpump_v", final)
-    print_figure("settle_us", transient.settle_time(t, vpump, EN_AT, tol=0.02, final=final) * 1e6)
-    print_figure("ripple_pct", transient.ripple_pct(t, vpump, *window))
+    window = (stop - window_length, stop)
     pick = (t >= window[0]) & (t <= window[1])
+    final = float(np.mean(vpump[pick]))
+    print_figure("vpump_v", final)
+    print_figure("ripple_pct", transient.ripple_pct(t, vpump, *window))
     print_figure("idd_ua", float(np.trapezoid(idd[pick], t[pick]) / (t[pick][-1] - t[pick][0])) * 1e6)
     worst_pair = max(maxima, key=maxima.get)
     print(f"largest pair: {worst_pair[0]} to {worst_pair[1]}")
     print_figure("vmax_v", maxima[worst_pair])
     worst_junction = max(junction, key=junction.get)
-    print(f"most forward junction: {worst_junction[0]} over {worst_junction[1]}")
-    print_figure("well_forward_v", junction[worst_junction])
+    print(f"most forward junction in the start-up run: {worst_junction[0]} over {worst_junction[1]}")
     if sample:
         return
+
+    # settling on the on switch's own gate and the set trim bits' gates, behind their resistors
+    settle = {}
+    for node in on_gates(codes):
+        wave = data[f"v({node})"].real
+        level = float(np.mean(wave[pick]))
+        settle[node] = transient.settle_time(t, wave, EN_AT, tol=0.02, final=level)
+    slowest = max(settle, key=settle.get)
+    print(f"slowest on gate: {slowest}")
+    print_figure("settle_us", settle[slowest] * 1e6)
+    print_figure("settle_vpump_us", transient.settle_time(t, vpump, EN_AT, tol=0.02, final=final) * 1e6)
 
     v_step = float(np.interp(EN_AT + STEP_AT, t, vpump))
     print_figure("vpump_5us_v", v_step)
     print_figure("il_step_db", loss_at(corner, codes, (v_step, final)))
-    print_figure("powerup_errors", sum(powerup_errors(corner, codes, name, ramps)
-                                       for name, ramps in POWERUP.items()))
+
+    errors = 0
+    ramp_forward = {}
+    for name, job in powerups.items():
+        count, worst = job.result()
+        errors += count
+        ramp_forward[name] = worst
+    pool.shutdown()
+    print_figure("powerup_errors", errors)
+    print_figure("well_forward_fast_v", max(junction[worst_junction], ramp_forward["vdd_first"],
+                                            ramp_forward["vccd_first"]))
+    print_figure("well_forward_slow_v", ramp_forward["slow_ramp"])
+    print_figure("well_forward_v", max(junction[worst_junction], *ramp_forward.values()))
 
 
 if __name__ == "__main__":

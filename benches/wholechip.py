@@ -88,9 +88,9 @@ def stage_logic(folder, top="tr_control"):
     shutil.copyfile(built, Path(folder) / f"{top}.vvp")
 
 
-def switch(tx="tx", ant="ant", rx="rx"):
+def switch(corner, tx="tx", ant="ant", rx="rx"):
     return [f"xip {tx} {rx} {ant} clk vref trim_tx0 trim_tx1 trim_tx2 trim_rx0 trim_rx1 trim_rx2 "
-            "ctl_tx ctl_rx ctl_stop reg_ok vdd vccd 0 tr_switch"]
+            f"ctl_tx ctl_rx ctl_stop reg_ok vdd vccd 0 tr_switch {corner.wells}"]
 
 
 def deck(title, body, control):

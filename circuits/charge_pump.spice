@@ -42,7 +42,9 @@ cw4 GATE2 VSS 5f
 
 * reservoir
 * 35 pF as fourteen 2.5 pF plates; 25 pF gave 2.1 % ripple in the whole circuit at tt, 30 pF 2.05 % at ff_hot
-xcres VPUMP VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14
+* The reservoir returns to VDD, not VSS, so VPUMP follows the supply ramp through it. Returned
+* to VSS it could only be charged through the precharge PMOS's junction, 1 V forward at power-up.
+xcres VPUMP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14
 
 * precharge
 * RUN low holds VPUMP at VDD through xmpre. Its gate is shifted to VPUMP, because a gate at

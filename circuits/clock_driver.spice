@@ -42,17 +42,25 @@ xfs SF S CKB CKI VDD VSS clock_driver_pass
 .ends clock_driver_flop
 
 .subckt clock_driver CLK RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD VSS
++ ldelay=1.5 wdelay=5 lphase=1 wphase=4
 
 * clock input
 xclk1 CLK CLKB VDD VSS clock_driver_inv
 xclk2 CLKB CLKI VDD VSS clock_driver_inv
 
 * sample pulse on both clock edges
-* four long-channel stages give about 8 ns of evaluation after every edge
-xdl1 CLKI DL1 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=4
-xdl2 DL1 DL2 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=4
-xdl3 DL2 DL3 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=4
-xdl4 DL3 CLKD VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=4
+* four slow stages give about 8 ns of evaluation after every edge
+* Each stage is a short inverter loaded by a MIM plate. Long-channel stages did the same with
+* their own gate capacitance, but their gate-drain capacitance kicked every output 0.75 V above
+* VDD (and below VSS) on each clock edge, forward-biasing the drain junctions.
+xdl1 CLKI DL1 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={ldelay}
+xdl2 DL1 DL2 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={ldelay}
+xdl3 DL2 DL3 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={ldelay}
+xdl4 DL3 CLKD VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={ldelay}
+xcdl1 DL1 VSS sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
+xcdl2 DL2 VSS sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
+xcdl3 DL3 VSS sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
+xcdl4 CLKD VSS sky130_fd_pr__cap_mim_m3_1 w={wdelay} l={wdelay}
 xx1 CLKI CLKD X1 VDD VSS clock_driver_nand
 xx2 CLKI X1 X2 VDD VSS clock_driver_nand
 xx3 CLKD X1 X3 VDD VSS clock_driver_nand
@@ -90,12 +98,17 @@ xpa3 N2 PASS2B VDD VSS clock_driver_inv
 xpa4 PASS2B PASS2 VDD VSS clock_driver_inv
 
 * phase buffers
-xd11 N1 D11 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=2
-xd12 D11 D12 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=2
+* the same plate-loaded stages set the dead time
+xd11 N1 D11 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={lphase}
+xd12 D11 D12 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={lphase}
 xb11 D12 PH1B VDD VSS clock_driver_inv
-xd21 N2 D21 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=2
-xd22 D21 D22 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l=2
+xd21 N2 D21 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={lphase}
+xd22 D21 D22 VDD VSS clock_driver_inv wn=0.5 wp=1.5 l={lphase}
 xb21 D22 PH2B VDD VSS clock_driver_inv
+xcd11 D11 VSS sky130_fd_pr__cap_mim_m3_1 w={wphase} l={wphase}
+xcd12 D12 VSS sky130_fd_pr__cap_mim_m3_1 w={wphase} l={wphase}
+xcd21 D21 VSS sky130_fd_pr__cap_mim_m3_1 w={wphase} l={wphase}
+xcd22 D22 VSS sky130_fd_pr__cap_mim_m3_1 w={wphase} l={wphase}
 * The last stage pulls up weakly, so the rising plate takes about 5 ns. That limits the
 * transfer current and keeps the fly node within 0.3 V of VPUMP. Its strong pull-down holds
 * the low plate when the output switch opens early and lifts the fly node to VPUMP.

@@ -16,8 +16,9 @@ xmp3 X XB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=
 xmn4 GATE XB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp4 GATE XB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.5 pF holds the output at RF; a four-unit trim bit feeds its gates' swing back through 10 k
-* and lifted the output NMOS's drain 0.28 V above VPUMP at 18 dBm
-xcout GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* and lifted the output NMOS's drain 0.28 V above VPUMP at 18 dBm. It returns to VPUMP, not VSS,
+* so that it adds no load while VPUMP follows the supply ramp.
+xcout GATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * drain and source bias, VDD when off
 * a few hundred ohms, small beside R_S 2 k and R_D 10 k

@@ -3,7 +3,7 @@
 
 * switch device
 * 40 fingers of 10 um, L 0.5 um minimum for 5 V: 4.4 Ohm on at tt with a 5 V gate
-xm D G S BODY sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=116 as=122 pd=23.2 ps=24.4
+xm D G S BODY sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
 * gate, body and well feeds
 * 40 k keeps the gate and body time constants far above 1/2.45 GHz, so both follow the swing

@@ -1,6 +1,6 @@
 * tr_switch: the whole T/R switch below its sequencer, which the testbenches run as RTL in d_cosim
 .subckt tr_switch TX RX ANT CLK VREF TRIM_TX0 TRIM_TX1 TRIM_TX2 TRIM_RX0 TRIM_RX1 TRIM_RX2
-+ CTL_TX CTL_RX CTL_STOP REG_OK VDD VCCD VSS pw_magic=0 dnw_magic=0
++ CTL_TX CTL_RX CTL_STOP REG_OK VDD VCCD VSS switch_cmagic=0 bank_cmagic=0
 
 * level shifters from VCCD, one a control bit
 * an unpowered VCCD reads as 1: both switches on and the pump stopped
@@ -34,5 +34,5 @@ xgr2 CR2 GR2 BR2 VPUMP VDD VSS gate_driver
 
 * RF networks
 xcore TX RX ANT GTX BTX GRX BRX GT0 BT0 GT1 BT1 GT2 BT2 GR0 BR0 GR1 BR1 GR2 BR2 VDD VSS rf_core
-+ pw_magic={pw_magic} dnw_magic={dnw_magic}
++ switch_cmagic={switch_cmagic} bank_cmagic={bank_cmagic}
 .ends tr_switch

@@ -2,7 +2,7 @@
 .subckt trim_bank NODE GATE0 BIAS0 GATE1 BIAS1 GATE2 BIAS2
 + BODY0 WELL0 BODY1 WELL1 BODY2 WELL2 VDD VSS
 
-* bit 0: one unit, 57 fF least step
+* bit 0: one unit
 xu0 NODE GATE0 BIAS0 BODY0 WELL0 VDD VSS trim_unit
 
 * bit 1: two units
@@ -24,7 +24,7 @@ xca N D sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 xcb S VSS sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4
 
 * 4 fingers of 10 um as in shunt_switch; Q near 25 with a 5 V gate
-xm D G S BODY sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=14.5 pd=2.32 ps=2.9
+xm D G S BODY sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * body bootstrap
 * 0.15 pF from drain to body; the p-well junction otherwise holds an on unit's body back while the

@@ -1,15 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from wendle_meas.raw import read_raw
 
-CASES = Path(__file__).parent / "cases"
 
-
-def test_ac_sweep():
-    waves = read_raw(CASES / "rc_ac.raw")
+def test_ac_sweep(cases):
+    waves = read_raw(cases / "rc_ac.raw")
     assert waves["_scale"] == "frequency"
     assert set(waves) == {"_scale", "frequency", "v(in)", "v(out)"}
 
@@ -29,8 +25,8 @@ def test_ac_sweep():
     assert np.allclose(waves["v(out)"], expected, atol=1e-4)
 
 
-def test_transient():
-    waves = read_raw(CASES / "rc_tran.raw")
+def test_transient(cases):
+    waves = read_raw(cases / "rc_tran.raw")
     assert waves["_scale"] == "time"
     time, v_in, v_out = waves["time"], waves["v(in)"], waves["v(out)"]
     assert time.dtype == float and v_out.dtype == float
@@ -43,14 +39,14 @@ def test_transient():
     assert waves["i(v1)"] == pytest.approx(-(v_in - v_out) / 1e3, abs=1e-9)
 
 
-def test_small_hand_written_file():
-    waves = read_raw(CASES / "tiny_tran.raw")
+def test_small_hand_written_file(cases):
+    waves = read_raw(cases / "tiny_tran.raw")
     assert waves["time"] == pytest.approx([0.0, 1e-9, 2e-9])
     assert waves["v(out)"] == pytest.approx([0.0, 0.5, 1.0])
 
 
-def test_string_path():
-    assert read_raw(str(CASES / "tiny_tran.raw"))["_scale"] == "time"
+def test_string_path(cases):
+    assert read_raw(str(cases / "tiny_tran.raw"))["_scale"] == "time"
 
 
 @pytest.mark.parametrize(
@@ -65,21 +61,21 @@ def test_string_path():
         ("binary_marker.raw", "binary"),
     ],
 )
-def test_bad_files_fail(name, message):
+def test_bad_files_fail(name, message, cases):
     with pytest.raises(ValueError, match=message):
-        read_raw(CASES / name)
+        read_raw(cases / name)
 
 
-def test_short_point_count(tmp_path):
-    text = (CASES / "tiny_tran.raw").read_text().replace("No. Points: 3", "No. Points: 4")
+def test_short_point_count(tmp_path, cases):
+    text = (cases / "tiny_tran.raw").read_text().replace("No. Points: 3", "No. Points: 4")
     path = tmp_path / "short.raw"
     path.write_text(text)
     with pytest.raises(ValueError, match="truncated"):
         read_raw(path)
 
 
-def test_garbled_complex_entry(tmp_path):
-    text = (CASES / "attenuator_p1.raw").read_text()
+def test_garbled_complex_entry(tmp_path, cases):
+    text = (cases / "attenuator_p1.raw").read_text()
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace("3.539728921977714e-01,0.0", "3.539728921977714e-01;0.0", 1))
     with pytest.raises(ValueError, match="non-numeric"):

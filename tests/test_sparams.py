@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 import skrf
@@ -12,7 +10,6 @@ from wendle_meas.sparams import (
     worst_transmission_db,
 )
 
-CASES = Path(__file__).parent / "cases"
 Z0 = 50.0
 
 
@@ -40,10 +37,10 @@ def test_series_resistor():
     assert np.allclose(ntw.s, media.resistor(50.0).s)
 
 
-def test_attenuator_from_ngspice():
+def test_attenuator_from_ngspice(cases):
     runs, freq = [], None
     for port in ("p1", "p2"):
-        waves = read_raw(CASES / f"attenuator_{port}.raw")
+        waves = read_raw(cases / f"attenuator_{port}.raw")
         freq = waves["frequency"]
         runs.append({"p1": waves["v(p1)"], "p2": waves["v(p2)"]})
     ntw = network_from_excitations(freq, runs, ["p1", "p2"], emf=1.0)

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -15,7 +13,6 @@ from wendle_meas.transient import (
     settle_time,
 )
 
-CASES = Path(__file__).parent / "cases"
 F0 = 2.45e9
 PERIOD = 1 / F0
 
@@ -168,8 +165,8 @@ def test_settle_after_overshoot():
     assert settle_time(time, 2.0 - wave, 1.0, final=1.0) == pytest.approx(1.0 + 0.9 * 2.0)
 
 
-def test_settle_on_ngspice_step():
-    waves = read_raw(CASES / "rc_tran.raw")
+def test_settle_on_ngspice_step(cases):
+    waves = read_raw(cases / "rc_tran.raw")
     # 1 us time constant, step at 1 us
     measured = settle_time(waves["time"], waves["v(out)"], 1e-6, final=1.0)
     assert measured == pytest.approx(np.log(50) * 1e-6, rel=3e-3)
