@@ -41,8 +41,12 @@ unit: venv
 # the whole check: unit tests, then every row of the specification at every corner
 test: unit signoff
 
-signoff: rtl venv
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+# every configuration in signoff/: the whole switch, and each drawn block on its own
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl venv layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the main job: the whole switch's mission at tt, with its plots
 mission: rtl venv

@@ -38,7 +38,8 @@ def main():
     worst = max(maxima, key=maxima.get)
     print(f"largest pair: {worst[0]} to {worst[1]}")
     print_figure("vmax_v", maxima[worst])
-    swing = [line.split()[1] for line in log.splitlines() if line.startswith("ant_pp ")]
+    swing = [line.split()[1] for line in log.splitlines()
+             if line.startswith("ant_pp ") and len(line.split()) == 2]
     if len(swing) != 1:
         raise SystemExit("the ANT swing was not measured")
     print_figure("pout_dbm", transient.power_dbm(float(swing[0]) / 2))

@@ -22,8 +22,8 @@ STOP = 9e-6
 STEP_AT = 5e-6
 FINAL_WINDOW = 3e-6
 # A mismatch sample only needs the largest terminal pair through start-up and regulation.
-SAMPLE_STOP = 7e-6
-SAMPLE_WINDOW = 2e-6
+SAMPLE_STOP = 5.5e-6
+SAMPLE_WINDOW = 1.5e-6
 SIGNALS = ["xip.vpump", "xip.ph1", "reg_ok", "ready", "xip.gtx", "xip.grx", "vdd", "vccd"]
 # power-up with EN low, in either supply order and at a slow ramp, with VREF only after EN
 RAMP = wholechip.RAMP

@@ -18,6 +18,9 @@ xmn1 OUT A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xmn2 OUT B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1 OUT A MID VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 MID B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* With B high the stack node floats, and an edge on A kicked it 0.44 V above VDD through xmp1's
+* gate capacitance. 20 fF to VDD holds it.
+xcmid MID VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends clock_driver_nor
 
 * transmission gate, on when G is high
