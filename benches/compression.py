@@ -22,6 +22,8 @@ STRESS_DBM = 18.0
 VPUMP_STRESS = 5.25
 STOP = 15e-9
 CYCLES = 10
+
+
 def deck(corner, code, p_dbm, vpump):
     emf = transient.available_power_to_emf(p_dbm)
     source = f"sin(0 {emf} {F0} 0)"

@@ -12,7 +12,7 @@ rccd VCCD_SOURCE VCCD 1
 * the counting windows, so no decision lands on a window boundary.
 vclk CLK_SOURCE 0 pulse(0 {vdd_level} 0.62u 1n 1n 49n 100n)
 rclk CLK_SOURCE CLK 100
-vrun RUN_SOURCE 0 pwl(0 0 1.5u 0 1.501u {vdd_level})
+vrun RUN_SOURCE 0 pwl(0 0 1.0u 0 1.001u {vdd_level})
 rrun RUN_SOURCE RUN 1k
 vref VREF_SOURCE 0 pwl(0 0 0.5u {vref})
 rref VREF_SOURCE VREF 1k
@@ -35,11 +35,11 @@ save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
 + v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
 + v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
-tran 0.2n 8u 0 0.5n
+tran 0.2n 7u 0 0.5n
 
-let run_time = 1.5u
-let final_start = 6u
-let final_stop = 8u
+let run_time = 1.0u
+let final_start = 5.5u
+let final_stop = 7u
 let vdd_final = 0
 meas tran vdd_final avg v(VDD) from=$&final_start to=$&final_stop
 let half = vdd_final / 2
@@ -184,8 +184,8 @@ end
 * one transfer for every low decision
 * A transfer belongs to the decision whose PUMP pulse rose less than 20 ns before it. The counts
 * are means over the record times its length, so they are compared with a half-count margin.
-* Decisions are counted up to 7.95 us and transfers up to 7.965 us, both clear of the
-* clock edge at 7.97 us.
+* Decisions are counted up to 6.95 us and transfers up to 6.965 us, both clear of the
+* clock edge at 6.97 us.
 let samples = length(time)
 let later = time[1,samples-1]
 let pump_high = v(PUMP) gt half
@@ -195,8 +195,8 @@ let pump_rise = (pump_high[1,samples-1] - pump_high[0,samples-2]) gt 0.5
 let ph1_rise = (ph1_high[1,samples-1] - ph1_high[0,samples-2]) gt 0.5
 let ph2_rise = (ph2_high[1,samples-1] - ph2_high[0,samples-2]) gt 0.5
 let transfer_rise = ph1_rise + ph2_rise
-let decision_window = (later gt run_time) and (later lt 7.95u)
-let transfer_window = (later gt run_time) and (later lt 7.965u)
+let decision_window = (later gt run_time) and (later lt 6.95u)
+let transfer_window = (later gt run_time) and (later lt 6.965u)
 let low_decisions = mean(pump_rise * decision_window) * length(later)
 let transfers = mean(transfer_rise * transfer_window) * length(later)
 let matched = 0
@@ -210,7 +210,7 @@ while k < 400
     meas tran decision_time when v(PUMP)=$&half rise=$&k td=$&run_time
     let going = 0
     if decision_time > 0
-      if decision_time < 7.95u
+      if decision_time < 6.95u
         let going = 1
       end
     end

@@ -5,7 +5,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import numpy as np
 
 from wendle_meas import raw, sparams
 from wendle_meas.figures import print_figure
@@ -35,8 +34,7 @@ def trim_search(corner):
         loss = []
         for code in range(8):
             data = raw.read_raw(corner.folder / f"trim_{mode}_{code}.raw")
-            gain = 2 * abs(data[f"v({read.lower()})"][0]) / EMF
-            loss.append(-20 * np.log10(gain))
+            loss.append(rfcore.loss_db(data[f"v({read.lower()})"][0]))
         kept[mode] = min(range(8), key=lambda c: loss[c])
     return kept
 

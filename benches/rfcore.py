@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ("TX", "ANT", "RX")
 EMF = 2.0
@@ -45,6 +47,11 @@ def well_params(netlist):
         extracted = f"* {cell}, extracted by Magic" in netlist
         words.append(f"{param}={MAGIC_WELL_CAP if extracted else 0}")
     return " ".join(words)
+
+
+def loss_db(voltage):
+    """Insertion loss from the voltage across a 50 Ohm load driven through 50 Ohm by EMF."""
+    return -20 * np.log10(2 * abs(voltage) / EMF)
 
 
 def code_bits(code):

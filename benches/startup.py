@@ -21,9 +21,11 @@ EN_AT = 1e-6
 STOP = 9e-6
 STEP_AT = 5e-6
 FINAL_WINDOW = 3e-6
-# A mismatch sample only needs the largest terminal pair through start-up and regulation.
-SAMPLE_STOP = 5.5e-6
+# A mismatch sample only needs the largest terminal pair and the ripple, so it enables as soon as
+# VREF is up and stops after 1.5 us of regulation.
+SAMPLE_STOP = 4e-6
 SAMPLE_WINDOW = 1.5e-6
+SAMPLE_EN_AT = 0.4e-6
 SIGNALS = ["xip.vpump", "xip.ph1", "reg_ok", "ready", "xip.gtx", "xip.grx", "vdd", "vccd"]
 # power-up with EN low, in either supply order and at a slow ramp, with VREF only after EN
 RAMP = wholechip.RAMP
@@ -31,7 +33,7 @@ SLOW_RAMP = 10e-6
 POWERUP = {
     "vdd_first": ((0.0, RAMP), (0.3e-6, RAMP), 0.6e-6, 1.6e-6, 2.0e-6),
     "vccd_first": ((0.3e-6, RAMP), (0.0, RAMP), 0.6e-6, 1.6e-6, 2.0e-6),
-    "slow_ramp": ((0.0, SLOW_RAMP), (0.0, SLOW_RAMP), 10.1e-6, 10.5e-6, 10.8e-6),
+    "slow_ramp": ((0.0, SLOW_RAMP), (0.0, SLOW_RAMP), 10.1e-6, 10.25e-6, 10.4e-6),
 }
 
 
@@ -69,13 +71,13 @@ def on_gates(codes):
     return nodes
 
 
-def regulation(corner, codes, pairs, forward, stop):
+def regulation(corner, codes, pairs, forward, stop, en_at):
     saved = SIGNALS + on_gates(codes)
     control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
                "write regulation.raw " + " ".join(f"v({name})" for name in saved) + " i(vsvdd)"]
     control += stress.maxima_commands(pairs, "pair")
     control += stress.maxima_commands(forward, "junction", signed=True)
-    deck = wholechip.deck(f"startup at {corner.name}", whole_body(corner, codes), control)
+    deck = wholechip.deck(f"startup at {corner.name}", whole_body(corner, codes, en_at=en_at), control)
     log = rfcore.run_ngspice(corner.folder, "regulation", deck)
     data = raw.read_raw(corner.folder / "regulation.raw")
     return data, stress.read_maxima(log, "pair", len(pairs)), stress.read_maxima(log, "junction", len(forward))
@@ -97,7 +99,7 @@ def loss_at(corner, codes, levels):
     for index in range(len(levels)):
         for mode, (_, read) in rf.TRIM_DRIVE.items():
             value = raw.read_raw(corner.folder / f"step_{index}_{mode}.raw")[f"v({read.lower()})"][0]
-            loss[index, mode] = -20 * np.log10(2 * abs(value) / rfcore.EMF)
+            loss[index, mode] = rfcore.loss_db(value)
     return max(abs(loss[0, mode] - loss[1, mode]) for mode in rf.TRIM_DRIVE)
 
 
@@ -136,7 +138,8 @@ def powerup(corner, codes, name, case, forward):
 def main():
     corner = rfcore.Corner()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    stop, window_length = (SAMPLE_STOP, SAMPLE_WINDOW) if sample else (STOP, FINAL_WINDOW)
+    stop, window_length, en_at = (SAMPLE_STOP, SAMPLE_WINDOW, SAMPLE_EN_AT) if sample else \
+        (STOP, FINAL_WINDOW, EN_AT)
     codes = rf.trim_search(corner)
     wholechip.stage_logic(corner.folder)
     log = listing(corner, codes)
@@ -146,7 +149,7 @@ def main():
     pool = ThreadPoolExecutor(len(POWERUP))
     powerups = {} if sample else {name: pool.submit(powerup, corner, codes, name, case, forward)
                                   for name, case in POWERUP.items()}
-    data, maxima, junction = regulation(corner, codes, pairs, forward, stop)
+    data, maxima, junction = regulation(corner, codes, pairs, forward, stop, en_at)
 
     t = data["time"].real
     vpump = data["v(xip.vpump)"].real

@@ -3,8 +3,9 @@
 + switch_cmagic=0 bank_cmagic=0
 
 * transmit network
-* C2 0.42 pF; with the trim bank and the off switch it makes the port-side shunt
-xc2t TX VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* C2 0.30 pF; with the trim bank and the off switch it makes the port-side shunt, and it
+* leaves the kept trim code inside 1 to 6 at every corner with the drawn cells extracted
+xc2t TX VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xtrimt TX GT0 BT0 GT1 BT1 GT2 BT2 PT0 WT0 PT1 WT1 PT2 WT2 VDD VSS trim_bank
 * DC block into the drain island, 3.2 Ohm at 2.45 GHz
 xcint TX DT sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
@@ -18,7 +19,7 @@ xcsert MT ANT sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 xc1t ANT VSS sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 * receive network, the mirror of transmit
-xc2r RX VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xc2r RX VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xtrimr RX GR0 BR0 GR1 BR1 GR2 BR2 PR0 WR0 PR1 WR1 PR2 WR2 VDD VSS trim_bank
 xcinr RX DR sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xswr DR SR GRX BRX PWR DNR VDD VSS shunt_switch

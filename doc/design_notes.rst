@@ -19,30 +19,131 @@ With C2 at 0.61 pF the trim search kept code 1 at tt, leaving little room toward
 corner. C2 was reduced to 0.42 pF (14.5 um square), after which tt keeps code 5 and the
 untrimmed mid code 4 is within 0.01 dB of the trimmed loss.
 
+Well junctions in the whole-circuit transient
+---------------------------------------------
+With the kit's p-well to deep n-well diode on a switch body, ngspice's transient of the whole
+tr_switch took time steps near 1e-15 s from the first clock edge (0.3 us had not finished after
+5 minutes, against 8 s without it), and the first circuit left that diode out. The cause is the
+series ``rs`` of the kit's combined diode models, which gives each diode an inner node between a
+few femtofarads and the floating body. ``circuits/well_junction.spice`` now holds both junctions
+of a drawn well (p-well to deep n-well, deep n-well to substrate) with the kit's parameters and
+``rs`` at 0. The area capacitance still comes from the corner parameters ``sw_pw_dnw_cj`` and
+``sw_dnw_sub_cj``, so it follows the corners. At 3.3 V reverse and 1 GHz the copies give the same
+185 fF and 110 fF as the kit's pw2dn and ps2dn at the first switch's areas, and the same forward
+current at 0.6 V.
+
+The speed was checked with 1 us of the start-up deck at tt, run three times side by side on a
+loaded machine: 102 s of CPU with the junctions, 101 s with the two diodes commented out, 102 s
+with the first circuit's clock driver. The junctions no longer cost anything measurable.
+
+Both drawn blocks bring body and deep n-well out as ports, and ``rf_core`` places one
+``well_junction`` on each drawn well with the areas read from the layouts (switch p-well 517 um2,
+deep n-well 625 um2; one trim unit 65.5 um2 and 106 um2).
+
+Well junctions on the extracted netlist
+---------------------------------------
+Magic extracts each well's area capacitance as a plain capacitor, 120 aF/um2 for p-well over deep
+n-well and for deep n-well over substrate, but no diode. On the extracted netlist the junctions in
+``rf_core`` therefore leave out that much of their zero-bias area capacitance
+(``switch_cmagic`` and ``bank_cmagic``). The benches set these from the netlist that sign-off
+hands them: a block whose subcircuit is marked as extracted by Magic gets 1.2e-4 F/m2, a
+schematic block 0. Two effects remain and are known:
+
+* Magic's 120 aF/um2 is more than the kit's deep n-well to substrate value (77 aF/um2 at tt), so
+  that diode keeps only its perimeter and its current, and the well reads about 55 % more
+  capacitance to substrate than the kit's at zero bias. It holds the body back a little more,
+  which makes the stress figure slightly pessimistic.
+* Magic's fixed capacitance does not fall with reverse bias as the junction does (about half at
+  3.3 V), which errs the same way.
+
 Terminal voltage at 18 dBm
 --------------------------
-The largest device pair at 18 dBm is held to 5.5 V by the specification. Three versions of the
-switch were simulated with the kit's p-well to deep n-well diode on each body node. All three
-meet the rf rows at every corner.
+With the junctions back, the first circuit read 5.65 V at tt (an on trim bit, gate to body) with
+VPUMP at 5.25 V, the top of the regulation window. The body of an on bit was held back by its
+p-well junction while the gate followed the channel. Three changes were kept, each seen in
+``signoff sim signoff/tr_switch.toml compression``:
 
-1. R_W on the deep n-well, as planned. ``compression.vmax_v`` was 5.70 V at ff_hot, between the
-   off TX switch's drain and body, because the gate followed 0.45 and the body only 0.38 of the
-   2.8 V drain swing; the drain island also rectifies up by 0.17 V. At 5.2 V VPUMP an on trim
-   bit reached 5.61 V from gate to body.
-2. A 2 pF gate-body capacitor in each switch (and a scaled one in each trim bit), with 60 fF from
-   drain to gate: 5.35 V at tt and 5.38 V at ff_hot.
-3. The 60 fF drain-gate capacitor alone: 5.60 V at tt (on trim bit at 5.2 V VPUMP) and 5.59 V at
-   ff_hot (off switch, drain to body).
+1. A 0.15 pF drain-to-body MIM in every trim unit. 0.1 pF left 5.41 V at ss_hot.
+2. A 0.5 pF output capacitor in every gate driver. A four-unit trim bit feeds its gates' swing
+   back through 10 k, and the driver's output NMOS read 5.53 V from drain to source. The
+   capacitor returns to VPUMP so that it adds no load while VPUMP follows the supply ramp.
+3. A drain-to-body MIM of 5.5 um (65 fF) in shunt_switch, so the off switch's body follows its
+   drain. 7.5 um (0.12 pF, as first estimated) made the body follow too far, and the source to
+   body pair read 5.41 V at ff_hot.
 
-None of these could run the whole circuit. With any kit diode on a switch's body node, ngspice's
-transient of tr_switch took time steps near 1e-15 s from the first clock edge (0.3 us of the
-whole circuit had not finished after 5 minutes, against 8 s without it); KLU, Gear integration
-and looser tolerances did not help. The p-well to deep n-well diode is therefore left out of
-shunt_switch and trim_bit, and the 60 fF drain-gate capacitor of attempt 3 is kept. Without the
-diode's capacitance the body follows the drain more closely, and the compression bench reads
-5.31 V at tt and 5.34 V at ff_hot. Those figures are optimistic by the missing junction, so the
-omission stands in ``signoff/pending`` until the body network is modelled in a form that the
-whole-circuit transient can run.
+On the schematic ``compression.vmax_v`` then read 5.36 V at tt, 5.34 V at ss_cold, 5.38 V at
+ss_hot and 5.38 V at ff_hot, the worst pair being the on RX switch's gate to its drain (VPUMP plus
+its small drain swing), which no body network changes. The sign-off run's extracted figures are
+in the README.
+
+The 15 ns transient is shorter than the bias islands' time constants, so the 18 dBm case at
+ff_hot and VPUMP 5.25 V was also held for 1.5 us (``benches/long_stress.py``, the
+``long_stress`` bench of ``crossings/crossings.toml``, run 2026-12-24 on the schematic with the
+junctions): 5.380 V against 5.376 V from the 15 ns run, and 16.63 dBm out against 16.62 dBm. The
+short run is not optimistic.
+
+Regulation window
+-----------------
+The rf and compression benches hold VPUMP at 4.80 V for loss and 5.25 V for stress, so two rows
+on the pump bench hold the regulated VPUMP inside that window with VREF at 1.176 and 1.224 V and
+8 mismatch samples. Without mismatch the pump bench read 4.85 V lowest (ff_hot, VREF 1.176 V) and
+5.12 V highest (ss_cold, VREF 1.224 V). The pump bench was also shortened from 10 us to 8 us and
+its largest step from 0.2 ns to 0.5 ns (the same figures within 0.03 % of ripple at tt), which
+took it from 3.4 to 2 minutes.
+
+The transfer count compared means of 0/1 vectors with ``eq`` and ``ne``, and at fs and -40 C it
+reported every decision as lacking its transfer while the totals were equal. The counts are now
+compared with a half-count margin.
+
+Power-up junctions
+------------------
+Every junction of the whole circuit is held to 0.3 V forward (row well_junction_forward), at the
+0.1 us supply ramp and at a 10 us ramp. Three attempts are recorded:
+
+1. The reservoir returned to VDD instead of VSS, so VPUMP follows the ramp through it. In the
+   pump's own bench the forward bias during the ramp fell from 0.96 V to 0.37 V at tt. What is
+   left is VDD less VPUMP while no device conducts: the reservoir against the VPUMP load to
+   ground, before the precharge PMOS turns on.
+2. The whole circuit then read 0.75 V at tt, on the clock driver's delay stages. Their long
+   channels (L 4 um and 2 um) coupled every clock edge through the gate-drain capacitance and
+   kicked the outputs 0.75 V above VDD and 0.67 V below VSS, in regulation as well. The stages are
+   now short inverters loaded by MIM plates, which keep the 8 ns sample window and lengthen the
+   dead time to 4.3 ns at tt (3.6 ns at ff_hot). The whole circuit then read 0.44 V at tt, in both
+   ramps, on the floating stack node of the non-overlap NOR gates.
+3. 20 fF from each NOR stack node to VDD. The sign-off run's figure is in the README and in
+   ``signoff/pending``.
+
+The drawn core
+--------------
+shunt_switch and trim_bank are drawn by ``layout/shunt_switch.tcl`` and ``layout/trim_bank.tcl``
+on the kit's device generators, and each has its own configuration of kind analog with one row
+on the block alone. The extracted switch carries about 86 fF more at its drain than the
+schematic (42 fF between the interleaved drain and source fingers, 22 fF to the gate), so its
+R_on times C_off reads 870 fs at tt against 492 fs on the schematic. The drawn trim unit loses 16
+to 18 % of its least step to wiring and well capacitance (33.9 fF at tt against 40.5 fF), while
+its binary steps stay within 0.04 % because every unit is drawn the same way and each bit's buses
+run only under its own units. A first placement with full-length buses gave +6.4 % and +10 %.
+With both cells extracted, the extra capacitance at each port moved the kept code at tt from 5 to
+0, the end of the range. C2 went from 0.42 pF (14.5 um) to 0.30 pF (12 um), after which the
+kept codes are 4 at tt, 6 at ss_cold, 1 at ss_hot and 3 at ff_hot (11 um gave 7 at ss_cold and
+13 um gave 0 at ss_hot).
+The limits of the two block rows were set from the extracted figures with the margins stated in
+the configurations; they guard the drawn cells against later changes and are not the
+specification's.
+
+Magic also adds each MIM's top-plate overlap as wiring capacitance, about 6 % of the MIM, which is
+most likely counted a second time. It raises the extracted least step by about 3 fF and is left
+as extracted.
+
+Mismatch
+--------
+The figures that depend on matching have fixed-seed samples at tt: the regulation window (the
+comparator's offset and the divider's ratio, 8 samples at each VREF), the largest terminal pair
+at 18 dBm and from power-up through regulation (the body and gate networks), the ripple, and the
+trim bank's least step. Insertion loss, isolation and return loss were judged insensitive because
+each is set by one large device per port and by MIM capacitors whose mismatch is a fraction of
+a percent at these areas. Settling and supply current follow the pump's charge per transfer,
+which is set by the fly capacitors and the supply, not by matching.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------
@@ -84,13 +185,11 @@ low plate above mid-rail through a weak pull-down (98 edges for 73 decisions); t
 stage now has a strong pull-down and a weak pull-up. Taking the non-overlap feedback from the
 plate driver's input, not from the plate, removed a near-oscillation when a fly node refilled.
 
-Pump well junctions during the supply ramp
-------------------------------------------
+Pump well junctions
+-------------------
 The doubler's NMOS p-wells are at VSS and their deep n-well at VDD, so no fly node falls below
-its well in regulation (0.17 to 0.24 V of forward bias from RUN onwards in the pump's own
-bench). During the supply ramp, below about 1 V of VDD, nothing can make VPUMP follow VDD, and
-the precharge PMOS's VDD-side junction and the boosted gate nodes sit 0.84 to 1.07 V forward of
-the VPUMP well. This is open and listed in ``signoff/pending``.
+its well in regulation (0.17 to 0.25 V of forward bias from RUN onwards in the pump's own bench).
+The supply ramp is covered under power-up junctions above.
 
 On resistance at ss_hot
 -----------------------

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases by hand. A second reading of the plan against the specification added the three
-cases at the end of the table. Each case below is covered by a bench, a row of
-``signoff/tr_switch.toml`` or its included limits, or is listed in ``signoff/pending`` where
-the part that would cover it is not built yet.
+cases S1 to S3. The first whole circuit was then reviewed from its netlists, decks, logs and
+waveforms (V1 to V9), and the plan as changed after it was reviewed once more (W1 to W5). Each case
+below is covered by a bench, a row of a configuration in ``signoff/`` or its included limits, a
+record outside CI, or is listed in ``signoff/pending`` where the part that would cover it is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +45,8 @@ the part that would cover it is not built yet.
      - With the deep n-well at AC ground the off switch's gate and body follow about a third
        of the drain swing, giving 5.35 V at ff_hot.
      - serious
-     - R_W on the deep n-well, and a 60 fF drain-gate capacitor that balances the gate's
-       coupling to drain and source. The p-well to deep n-well diode had to be left out of the
-       simulated switch, which makes the figure optimistic; the three recorded attempts are in
-       the design notes and the omission is listed in ``signoff/pending``.
+     - R_W on the deep n-well, a 60 fF drain-gate capacitor and a 65 fF drain-body capacitor,
+       with the p-well junction in place (see V1 and W1).
      - ``compression.vmax_v`` (row terminal_voltage) at every corner
    * - R5
      - An off trim bit with its gate driven at low impedance sees 5.85 V.
@@ -60,8 +60,9 @@ the part that would cover it is not built yet.
      - A missing or late VREF reads as regulated and the flag needs a low decision first;
        the start state stops the pump after 64 cycles without the flag. No clamp fits between
        5.15 V and 5.5 V, so a stuck comparator stays a hazard of use for the datasheet.
-     - ``startup.powerup_errors`` (row power_up) brings VREF up after EN in both supply orders;
-       the planted comparator fault is not built yet and is listed in ``signoff/pending``
+     - ``startup.powerup_errors`` (row power_up) brings VREF up after EN in both supply orders
+       and at a 10 us ramp; the planted comparator fault (inputs swapped) is caught by row
+       regulation_window_low on the pump bench
    * - R7
      - The kit's on resistance is 3.9 Ohm at tt and 5.3 Ohm at ss_hot, not 2.5 Ohm, so the
        loss budget was optimistic.
@@ -87,7 +88,8 @@ the part that would cover it is not built yet.
      - The 18 dBm transient runs at 4.85 V and again at 5.2 V, and the larger figure is
        reported. The case held: with the p-well diode in place an on trim bit read 5.61 V at
        5.2 V against 5.27 V at 4.85 V.
-     - ``compression.vmax_520_v`` and ``compression.vmax_v``
+     - ``compression.vmax_525_v`` and ``compression.vmax_v`` (the window's top is now 5.25 V,
+       see W4)
    * - S2
      - The synchronised MODE_TX lags the pin by two to three cycles, so READY stayed high for
        the old mode and a controller could transmit into the wrong switch state.
@@ -101,3 +103,91 @@ the part that would cover it is not built yet.
      - The doubler's p-wells are tied to VSS, their deep n-well to VDD.
      - row well_junction_forward: ``startup.well_forward_v`` holds every diode and MOS junction
        of the whole circuit to 0.3 V forward
+   * - V1
+     - terminal_voltage was met only with the p-well to deep n-well diode left out; with it the
+       first circuit read 5.60 V at tt (on trim bit) and 5.59 V at ff_hot (off switch).
+     - serious
+     - The junctions are back in every bench through ``well_junction`` (the kit's parameters
+       with rs at 0). Drain-body MIMs in the switch and every trim unit, and a 0.5 pF output
+       capacitor in every gate driver, bring the schematic to 5.38 V at VPUMP 5.25 V.
+     - ``compression.vmax_v`` (row terminal_voltage) at every corner on the extracted
+       netlists; ``compression.vmax_v`` at tt with 8 samples (row terminal_voltage_mismatch)
+   * - V2
+     - Magic's sky130 rules extract no well junction diodes, so the extracted netlists would
+       lose the junctions.
+     - serious
+     - Body and deep n-well are ports of both drawn blocks, and ``rf_core`` holds the
+       junctions sized from the drawn wells.
+     - LVS of ``signoff/shunt_switch.toml`` and ``signoff/trim_bank.toml``; every
+       ``tr_switch`` bench on the extracted netlists
+   * - V3
+     - No row bounded VPUMP to the window that the rf and compression benches assume.
+     - serious
+     - Two rows on the pump bench hold VPUMP's lowest and highest value in regulation.
+     - rows regulation_window_low and regulation_window_high, VREF 1.176 and 1.224 V, every
+       corner and 8 samples at tt; the comparator fault
+   * - V4
+     - The precharge PMOS's junction charged the reservoir during the supply ramp, 0.94 to
+       1.13 V forward.
+     - serious
+     - The reservoir returns to VDD. Two more junctions found on the way (the clock driver's
+       delay stages and NOR stack nodes) were mended; three attempts are in the design notes.
+     - ``startup.well_forward_v`` (row well_junction_forward) at the 0.1 us and the 10 us
+       ramp, listed in ``signoff/pending`` while it is over 0.3 V
+   * - V5
+     - settle_us was taken on VPUMP, not on the gate behind R_G.
+     - lesser
+     - It is taken on the on switch's own gate and every on trim unit's gate, the slowest
+       counting.
+     - ``startup.settle_us`` (row gate_settling); VPUMP's own figure is printed beside it
+   * - V6
+     - At ss_cold the trim search kept code 7, the end of the range.
+     - lesser
+     - With the extracted cells the kept codes lie inside 1 to 6 at every corner.
+     - ``rf.trim_tx_code`` and ``rf.trim_rx_code`` printed at every corner; the crossings
+   * - V7
+     - The 15 ns stress transient is shorter than the bias time constants.
+     - lesser
+     - One 1.5 us run at ff_hot with the junctions: 5.380 V against 5.376 V from 15 ns.
+     - ``make long-stress``, recorded in the design notes (outside CI)
+   * - V8
+     - tests/cases held ngspice raw waveforms that its own decks produce.
+     - lesser
+     - The tests' ``cases`` fixture runs the decks at test time; only hand-typed files stay.
+     - ``tests/conftest.py`` and the raw reader's tests
+   * - V9
+     - CI took 26.5 minutes with the checks still to add.
+     - lesser
+     - Shorter transients (start-up 9 us, a mismatch sample 5.5 us, fast power-ups 2 us, the
+       pump bench 8 us at a 0.5 ns step); where the time goes is in the design notes.
+     - the wall time of ``.ci/run`` on a fresh clone
+   * - W1
+     - The off switch stays at 5.59 V from drain to body at ff_hot whatever is done to the trim
+       bits.
+     - serious
+     - A 65 fF drain-to-body MIM in shunt_switch (0.12 pF overshot, source to body 5.41 V).
+     - ``compression.vmax_v`` at ff_hot
+   * - W2
+     - With the kit's junction on a body node the whole circuit ran at over 1000 s a
+       simulated microsecond.
+     - serious
+     - ``well_junction`` has rs at 0; 1 us of the start-up deck took the same CPU time with and
+       without the diodes.
+     - the design notes; the ``startup`` and ``mission`` benches in CI
+   * - W3
+     - An n-well selector cannot bring the ramp's forward bias under 0.3 V.
+     - serious
+     - The reservoir returns to VDD.
+     - ``pump.well_forward_ramp_v`` and ``startup.well_forward_slow_v``
+   * - W4
+     - The window's low end of 4.85 V was under the threshold less offset and dip.
+     - lesser
+     - The window is 4.80 to 5.25 V: loss and compression at 4.80 V, stress at 5.25 V.
+     - the rf and compression benches; rows regulation_window_low and regulation_window_high
+   * - W5
+     - Magic's well capacitance and the junction diodes would count the junction twice on the
+       extracted netlist.
+     - lesser
+     - On an extracted block the diodes leave out Magic's 120 aF/um2 of area capacitance.
+     - ``well_junction`` with ``switch_cmagic`` and ``bank_cmagic``, set by the benches from
+       the netlist; the design notes

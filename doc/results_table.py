@@ -37,28 +37,33 @@ def table(values_csv, run):
             if record["value"]:
                 values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
     lines = [BEGIN, "",
-             f"Every figure is from the schematic (no block is drawn yet), made by `{run}`.", "",
-             "| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |",
-             "|---|---|---|---|---|---|---|"]
+             f"Made by `{run}`. The netlist column says whether a row's bench simulated the drawn "
+             "core as extracted from its layout or the schematic; blocks outside the drawn core are "
+             "always schematic. A worst figure over samples or over VREF values counts them in "
+             "parentheses.", "",
+             "| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for row in rows():
         found = values.get(row["name"], {})
         cells, status = [], "met"
+        netlists = sorted({netlist for _, netlist in found.values()})
         for corner in CORNERS:
             here = {where: v for where, v in found.items()
-                    if where == corner or where.startswith(corner + " sample")}
+                    if where == corner or where.startswith(corner + " ")}
             if not here:
                 applies = corner in row.get("corners", ("tt",) if "samples" in row else CORNERS)
                 cells.append("not measured" if applies else "")
                 status = "not measured" if applies else status
                 continue
             worst = min(here.values()) if "min" in row else max(here.values())
-            mark = f" ({len(here)} samples)" if len(here) > 1 else ""
+            mark = f" ({len(here)} runs)" if len(here) > 1 else ""
             cells.append(f"{worst[0]:.4g}{mark}")
             if not held(row, worst[0]) and status == "met":
                 status = "missed"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
+                     + f" | {', '.join(netlists)} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 

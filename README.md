@@ -11,7 +11,11 @@ make-before-break mode changes.
 
 The switch devices float at RF: gate, body and deep n-well are each fed through a 40 kOhm
 res_xhigh_po, and the drain and source islands are biased to VDD while the switch is off, so an
-off device needs a large negative drain swing before it conducts.
+off device needs a large negative drain swing before it conducts. Small drain-to-body and
+drain-to-gate capacitors make the floating body and gate follow the drain, because the p-well
+junction would otherwise hold the body back and put more than 5.5 V across the device at 18 dBm.
+The two switches and both trim banks are drawn in Magic, and every bench of the whole switch
+simulates their extracted netlists.
 
 ```
  TX o--+--Cin--+--L--Cst--+--Cst--L--+--Cin--+--o RX
@@ -61,13 +65,24 @@ Every figure is from the schematic (no block is drawn yet), made by `signoff run
 
 <!-- end of results -->
 
-The rows marked not measured have no bench yet (model, logic and flow), and well_junction_forward
-is missed during the supply ramp; all of them are listed in `signoff/pending`. terminal_voltage is
-read on switches simulated without the kit's p-well to deep n-well diode, which ngspice's
-whole-circuit transient cannot run, so it may read low (see the design notes). A P1dB of 24 dBm
-means that 1 dB of compression was not reached at the top of the sweep. The untrimmed figures,
-the kept trim codes and the mission's burst figures (about 1.41 dB loss and 23.6 dB isolation at
-18 dBm at tt) are in each bench's log under `build/signoff/tr_switch/spec/`.
+The rows marked not measured have no bench yet (model, logic and flow), and they are listed in
+`signoff/pending` with every row that is missed. Every simulation holds the kit's well junctions
+of the drawn core. A P1dB of 24 dBm means that 1 dB of compression was not reached at the top of
+the sweep. The untrimmed figures, the kept trim codes and the mission's burst figures are in each
+bench's log under `build/signoff/tr_switch/spec/`.
+
+The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on the
+block alone:
+
+| Configuration | Row | Limit | Purpose |
+|---|---|---|---|
+| `signoff/shunt_switch.toml` | ron_coff | at most 1000 fs | R_on at a 4.80 V gate times C_off at the drain |
+| `signoff/trim_bank.toml` | least_step | 28 to 56 fF, 8 samples | capacitance added by bit 0 at 2.45 GHz |
+
+Those limits are the project's own, set from the extracted cells with the margins stated in the
+configurations. The figures at the crossings of the specification's ranges (slow and cold at
+3.6 V, fast and hot at 3.0 V, passives against transistors) are in `doc/crossings.rst`, and the
+design failures met on the way, with their causes, in `doc/design_notes.rst`.
 
 ## Plots
 
@@ -82,18 +97,24 @@ mission` makes the same plot from its own run.
 
 The trimmed S-parameters at tt over 2.40 to 2.48 GHz, from the `rf` bench of the same run.
 
+![shunt_switch layout](doc/plots/shunt_switch_layout.png) ![trim_bank layout](doc/plots/trim_bank_layout.png)
+
+The drawn core, from `make layout` and `layout/plot_layout.py`: shunt_switch (left) and
+trim_bank (right).
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| shunt_switch | `circuits/shunt_switch.spice` | nfet_g5v0d10v5 W 400 um (40 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 10 k, R_S 2 k; 60 fF drain-gate bootstrap |
-| trim_bank | `circuits/trim_bank.spice` | three binary bits of C_a, NMOS (40/80/160 um), C_b, each with its own gate, body and well feeds |
+| shunt_switch | `circuits/shunt_switch.spice`, `layout/shunt_switch.tcl` | nfet_g5v0d10v5 W 400 um (40 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 10 k, R_S 2 k; 60 fF drain-gate and 65 fF drain-body bootstrap; body and deep n-well are ports |
+| trim_bank | `circuits/trim_bank.spice`, `layout/trim_bank.tcl` | one unit (C_a, 40 um NMOS, C_b, 0.15 pF drain-body bootstrap, its feeds) placed 1, 2 and 4 times; bodies and deep n-wells are ports |
+| well_junction | `circuits/well_junction.spice` | the kit's p-well to deep n-well and deep n-well to substrate diodes of one drawn well, series rs left out |
 | inductor | `circuits/inductor.spice` | 3.80 nH with the series loss of Q = 15 at 2.45 GHz (lumped model, the kit has none) |
-| rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks |
-| gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate, VDD inverter for drain and source bias |
+| rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well |
+| gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
-| charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir, precharge to VDD |
-| clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers |
+| charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
+| clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
 | pump_comparator | `circuits/pump_comparator.spice` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
 | tr_switch | `circuits/tr_switch.spice` | the whole IP below tr_control, which the testbenches run in d_cosim with Icarus |
@@ -130,10 +151,14 @@ Two commands on a fresh machine, from the project root:
 | The tests: unit tests of the measurement code, then `signoff run` on every row at every corner | `make test` |
 
 `make test` is what `.ci/run` calls after it has checked the machine's tools. It creates a Python
-virtual environment in `.venv` with numpy, scikit-rf and matplotlib (`python/requirements.txt`).
+virtual environment in `.venv` with numpy, scikit-rf and matplotlib (`python/requirements.txt`),
+builds the drawn core with Magic (`make layout`), and runs `signoff run` on every configuration
+in `signoff/`. Two records are kept outside CI: `make crossings` runs the shortest benches at
+the crossings into `doc/crossings.rst`'s table, and `make long-stress` holds the 18 dBm stress
+for 1.5 us at ff_hot.
 
 The project needs `signoff`, the sign-off command installed on these machines, along with
-ngspice 45, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The last line of
+ngspice 45, Icarus Verilog, Magic and the sky130A kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 
@@ -142,9 +167,11 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices |
+| `layout/` | Magic Tcl scripts of the drawn core, and the script that draws their PNGs |
+| `crossings/` | the configuration and script of the crossings, outside CI |
 | `rtl/` | tr_control and its build script for d_cosim |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `mission` |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `mission`, and the drawn blocks' `ron_coff` and `trim_step` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the specification's limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `signoff/` | the configurations, the specification's limits and the pending list |
+| `doc/` | design review, design notes, crossings and plots |
