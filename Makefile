@@ -58,7 +58,7 @@ mission: rtl venv
 crossings: rtl venv
 	bash crossings/run.sh
 
-long-stress: venv
+long-stress: venv layout
 	signoff sim crossings/crossings.toml long_stress --corner ff_hot --samples 0 --out build/long_stress
 
 clean:

@@ -60,19 +60,24 @@ def listing(corner, codes):
     return rfcore.run_ngspice(corner.folder, "listing", deck)
 
 
-def on_gates(codes):
-    """Gate nodes that are on once the receive mode is reached: the TX switch and the set trim bits."""
-    nodes = ["xip.xcore.xswt.g"]
-    units = {0: ["xu0"], 1: ["xu1a", "xu1b"], 2: ["xu2a", "xu2b", "xu2c", "xu2d"]}
-    for bank, code in (("xtrimt", codes["tx"]), ("xtrimr", codes["rx"])):
-        for bit, level in enumerate(rfcore.code_bits(code)):
-            if level:
-                nodes += [f"xip.xcore.{bank}.{unit}.g" for unit in units[bit]]
-    return nodes
+def on_gates(codes, listing):
+    """Gate nodes that are on once the receive mode is reached: the TX switch and the set trim bits.
+
+    They are found by their bodies in the expanded listing, because an extracted trim bank keeps
+    the schematic's name for one unit's gate only.
+    """
+    bodies = {"xip.xcore.pwt"}
+    for side, code in (("t", codes["tx"]), ("r", codes["rx"])):
+        bodies |= {f"xip.xcore.p{side}{bit}" for bit, level in enumerate(rfcore.code_bits(code)) if level}
+    gates = sorted({nodes[1] for kind, _, nodes, _ in stress.elements(listing)
+                    if kind == "m" and nodes[3] in bodies and nodes[1] not in bodies})
+    if not gates:
+        raise SystemExit("no on gate found in the listing")
+    return gates
 
 
-def regulation(corner, codes, pairs, forward, stop, en_at):
-    saved = SIGNALS + on_gates(codes)
+def regulation(corner, codes, gates, pairs, forward, stop, en_at):
+    saved = SIGNALS + gates
     control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
                "write regulation.raw " + " ".join(f"v({name})" for name in saved) + " i(vsvdd)"]
     control += stress.maxima_commands(pairs, "pair")
@@ -149,7 +154,8 @@ def main():
     pool = ThreadPoolExecutor(len(POWERUP))
     powerups = {} if sample else {name: pool.submit(powerup, corner, codes, name, case, forward)
                                   for name, case in POWERUP.items()}
-    data, maxima, junction = regulation(corner, codes, pairs, forward, stop, en_at)
+    gates = on_gates(codes, log)
+    data, maxima, junction = regulation(corner, codes, gates, pairs, forward, stop, en_at)
 
     t = data["time"].real
     vpump = data["v(xip.vpump)"].real
@@ -170,7 +176,7 @@ def main():
 
     # settling on the on switch's own gate and the set trim bits' gates, behind their resistors
     settle = {}
-    for node in on_gates(codes):
+    for node in gates:
         wave = data[f"v({node})"].real
         level = float(np.mean(wave[pick]))
         settle[node] = transient.settle_time(t, wave, EN_AT, tol=0.02, final=level)

@@ -110,8 +110,13 @@ Every junction of the whole circuit is held to 0.3 V forward (row well_junction_
    now short inverters loaded by MIM plates, which keep the 8 ns sample window and lengthen the
    dead time to 4.3 ns at tt (3.6 ns at ff_hot). The whole circuit then read 0.44 V at tt, in both
    ramps, on the floating stack node of the non-overlap NOR gates.
-3. 20 fF from each NOR stack node to VDD. The sign-off run's figure is in the README and in
-   ``signoff/pending``.
+3. 20 fF from each NOR stack node to VDD. The power-up transients then read 0.39 to 0.53 V over
+   the four corners, each time on another internal node that a clock or input edge kicks past
+   its well through a gate capacitance: the comparator's StrongARM node X (0.50 V at ff_hot),
+   the stack node of its output latch's NOR, a level shifter's input node over VCCD (0.53 V at
+   ss_cold during the VDD-first ramp), and the feedback node of a clock-driver flop below VSS.
+   None of them carries a steady current, but each needs its own holding capacitor or a slower
+   edge, so the row stays listed in ``signoff/pending`` with the sign-off run's figure.
 
 The drawn core
 --------------
@@ -193,7 +198,7 @@ The supply ramp is covered under power-up junctions above.
 
 On resistance at ss_hot
 -----------------------
-The plan's loss budget rests on the kit's on resistance. The ``switch_op`` bench holds 10 mV
+The architecture's loss budget rests on the kit's on resistance. The ``switch_op`` bench holds 10 mV
 across one 400 um shunt_switch with its gate feed at 4.85 V, and gave 5.28 Ohm at ss_hot; the
 design review's 5.3 Ohm stands, so the switch was kept at 400 um.
 

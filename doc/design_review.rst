@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases by hand. A second reading of the plan against the specification added the three
+The architecture was reviewed before design work by reviewers who had no part in it and who worked
+concrete cases by hand. A second reading of the architecture against the specification added the three
 cases S1 to S3. The first whole circuit was then reviewed from its netlists, decks, logs and
-waveforms (V1 to V9), and the plan as changed after it was reviewed once more (W1 to W5). Each case
+waveforms (V1 to V9), and the architecture as changed after it was reviewed once more (W1 to W5). Each case
 below is covered by a bench, a row of a configuration in ``signoff/`` or its included limits, a
 record outside CI, or is listed in ``signoff/pending`` where the part that would cover it is not
 built yet.
