@@ -21,8 +21,8 @@ EN_AT = 1e-6
 STOP = 9e-6
 STEP_AT = 5e-6
 FINAL_WINDOW = 3e-6
-# A mismatch sample only needs the largest terminal pair and the ripple, so it enables as soon as
-# VREF is up and stops after 1.5 us of regulation.
+# A mismatch sample only needs the largest terminal pair from power-up through the approach to
+# regulation, so it enables as soon as VREF is up and stops as VPUMP reaches its level.
 SAMPLE_STOP = 4e-6
 SAMPLE_WINDOW = 1.5e-6
 SAMPLE_EN_AT = 0.4e-6
@@ -164,8 +164,9 @@ def main():
     pick = (t >= window[0]) & (t <= window[1])
     final = float(np.mean(vpump[pick]))
     print_figure("vpump_v", final)
-    print_figure("ripple_pct", transient.ripple_pct(t, vpump, *window))
-    print_figure("idd_ua", float(np.trapezoid(idd[pick], t[pick]) / (t[pick][-1] - t[pick][0])) * 1e6)
+    if not sample:
+        print_figure("ripple_pct", transient.ripple_pct(t, vpump, *window))
+        print_figure("idd_ua", float(np.trapezoid(idd[pick], t[pick]) / (t[pick][-1] - t[pick][0])) * 1e6)
     worst_pair = max(maxima, key=maxima.get)
     print(f"largest pair: {worst_pair[0]} to {worst_pair[1]}")
     print_figure("vmax_v", maxima[worst_pair])

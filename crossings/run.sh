@@ -20,7 +20,7 @@ run() {
     local crossing=$1 bench=$2 tag=$3
     shift 3
     local name=${crossing}_${tag} start=$SECONDS status
-    local command=(signoff sim "$config" "$bench" --corner "$crossing" --samples 0 --schematic -j 1
+    local command=(signoff sim "$config" "$bench" --corner "$crossing" --samples 0 -j 1
                    --out "$out/$name" "$@")
     "${command[@]}" > "$out/logs/$name.log" 2>&1
     status=$?

@@ -5,8 +5,9 @@ The sign-off corners pair slow transistors with the low supply and fast ones wit
 supply, and move the resistors and capacitors with the transistors. The crossings combine the
 specification's ranges the other way round (slow and cold at 3.6 V, fast and hot at 3.0 V,
 passives against transistors), and we run each block's shortest bench there once, outside CI, to
-see whether any block depends on the usual pairing. The figures below are from the schematic,
-from a run on 2026-12-24.
+see whether any block depends on the usual pairing. The figures below are from a run of
+``make crossings`` on 2026-12-24. The drawn core (shunt_switch and trim_bank) is simulated as
+extracted from its layout, as in sign-off, and every other block from its schematic.
 
 Crossings
 ---------
@@ -69,14 +70,14 @@ Running the set
 the pump bench once with VREF at 1.176 V and once at 1.224 V. Each run is one command of the
 form::
 
-   signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 --schematic -j 1 \
+   signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 \
        --out build/crossings/CROSSING_TAG [--at vref=1.176 | --at vref=1.224]
 
 where TAG is the bench name, or ``pump_vref1176`` and ``pump_vref1224`` for the pump. The script
 keeps at most two ngspice processes busy. The compression bench starts two of its own, so it runs
 alone. Consoles go to ``build/crossings/logs/``, and ``build/crossings/status.txt`` lists every
-command as run with its exit status and time. The whole set took 1010 s of wall time on a shared
-machine, and every run exited with status 0.
+command as run with its exit status and time. ``crossings/table.py`` writes the table below from
+those logs.
 
 Results
 -------
@@ -103,129 +104,129 @@ printed by its bench but judged by no row.
    * - rf
      - ``trim_tx_code``
      -
-     - 6
-     - 6
      - 7
-     - 5
      - 7
-     - 5
+     - 7
+     - 7
+     - 7
+     - 7
    * - rf
      - ``trim_rx_code``
      -
-     - 6
-     - 6
      - 7
-     - 5
      - 7
-     - 5
+     - 7
+     - 7
+     - 7
+     - 7
    * - rf
      - ``il_tx_db``
      - at most 1.8
-     - 1.3672
-     - 1.3518
-     - 1.408
-     - 1.3196
-     - 1.2708
-     - 1.2772
+     - 1.40139
+     - 1.35764
+     - 1.44652
+     - 1.32397
+     - 1.28577
+     - 1.28901
    * - rf
      - ``il_rx_db``
      - at most 1.8
-     - 1.3672
-     - 1.3518
-     - 1.408
-     - 1.3196
-     - 1.2708
-     - 1.2772
+     - 1.40139
+     - 1.35764
+     - 1.44652
+     - 1.32397
+     - 1.28577
+     - 1.28901
    * - rf
      - ``iso_db``
      - at least 20 (25 stretch)
-     - 24.919
-     - 22.294
-     - 23.915
-     - 22.985
-     - 25.003
-     - 24.629
+     - 24.8913
+     - 22.2462
+     - 23.8742
+     - 22.9481
+     - 24.9385
+     - 24.5969
    * - rf
      - ``rl_ant_tx_db``
      - at least 10
-     - 16.332
-     - 24.936
-     - 16.746
-     - 25.913
-     - 22.966
-     - 21.916
+     - 14.2496
+     - 32.2772
+     - 14.1155
+     - 33.1823
+     - 18.9212
+     - 19.458
    * - rf
      - ``rl_ant_rx_db``
      - at least 10
-     - 16.332
-     - 24.936
-     - 16.746
-     - 25.913
-     - 22.966
-     - 21.916
+     - 14.2496
+     - 32.2772
+     - 14.1155
+     - 33.1823
+     - 18.9212
+     - 19.458
    * - rf
      - ``il_tx_untrimmed_db``
      -
-     - 1.3779
-     - 1.3548
-     - 1.4237
-     - 1.3207
-     - 1.2817
-     - 1.2792
+     - 1.45575
+     - 1.38794
+     - 1.5043
+     - 1.34991
+     - 1.33071
+     - 1.32161
    * - rf
      - ``il_rx_untrimmed_db``
      -
-     - 1.3779
-     - 1.3548
-     - 1.4237
-     - 1.3207
-     - 1.2817
-     - 1.2792
+     - 1.45575
+     - 1.38794
+     - 1.5043
+     - 1.34991
+     - 1.33071
+     - 1.32161
    * - rf
      - ``iso_untrimmed_db``
      -
-     - 24.888
-     - 22.264
-     - 23.865
-     - 22.97
-     - 24.952
-     - 24.612
+     - 24.8771
+     - 22.2246
+     - 23.862
+     - 22.9235
+     - 24.9183
+     - 24.57
    * - rf
      - ``rl_ant_tx_untrimmed_db``
      -
-     - 15.075
-     - 28.305
-     - 14.758
-     - 27.536
-     - 20.091
-     - 21.051
+     - 12.7567
+     - 26.0866
+     - 12.6089
+     - 26.6585
+     - 16.814
+     - 17.4064
    * - rf
      - ``rl_ant_rx_untrimmed_db``
      -
-     - 15.075
-     - 28.305
-     - 14.758
-     - 27.536
-     - 20.091
-     - 21.051
+     - 12.7567
+     - 26.0866
+     - 12.6089
+     - 26.6585
+     - 16.814
+     - 17.4064
    * - compression
      - ``trim_tx_code``
      -
-     - 6
-     - 6
      - 7
-     - 4
      - 7
-     - 5
+     - 7
+     - 7
+     - 7
+     - 7
    * - compression
      - ``drop_db``
      - at most 1.0
-     - 0.0065868
-     - 0.0085628
-     - 0.0077127
-     - 0.0077668
-     - 0.0057041
-     - 0.0062545
+     - 0.00674346
+     - 0.00887685
+     - 0.00778013
+     - 0.00808238
+     - 0.00581585
+     - 0.00643131
    * - compression
      - ``p1db_dbm``
      - at least 23 (stretch)
@@ -238,154 +239,154 @@ printed by its bench but judged by no row.
    * - compression
      - ``vmax_480_v``
      -
-     - 5.4159
-     - 4.9303
-     - 5.148
-     - 5.027
-     - 4.8927
-     - 4.9072
+     - 5.469
+     - 4.92937
+     - 5.19727
+     - 5.02373
+     - 4.89231
+     - 4.89676
    * - compression
      - ``vmax_525_v``
      -
-     - 5.4165
-     - 5.3762
-     - 5.3529
-     - 5.3654
-     - 5.3404
-     - 5.3574
+     - 5.46973
+     - 5.37525
+     - 5.35232
+     - 5.36464
+     - 5.34004
+     - 5.34412
    * - compression
      - ``vmax_v``
      - at most 5.5
-     - 5.4165
-     - 5.3762
-     - 5.3529
-     - 5.3654
-     - 5.3404
-     - 5.3574
+     - 5.46973
+     - 5.37525
+     - 5.35232
+     - 5.36464
+     - 5.34004
+     - 5.34412
    * - compression
      - ``poly_substrate_v``
      -
-     - 6.7951
-     - 6.625
-     - 6.6463
-     - 6.5802
-     - 6.6367
-     - 6.5858
+     - 6.77678
+     - 6.64246
+     - 6.6553
+     - 6.61123
+     - 6.64363
+     - 6.61255
    * - switch_op
      - ``ron_ohm``
      -
-     - 3.6911
-     - 4.9759
+     - 3.69112
+     - 4.97585
      - 4.2493
-     - 4.5037
-     - 3.5172
-     - 3.6901
+     - 4.50366
+     - 3.51721
+     - 3.69006
    * - pump, vref=1.176
      - ``vpump_v``
      -
-     - 4.9149
-     - 4.8767
-     - 4.9003
-     - 4.89
-     - 4.8937
-     - 4.9059
-   * - pump, vref=1.176
-     - ``vpump_low_v``
-     - at least 4.80 *
-     - 4.8739
-     - 4.8388
-     - 4.8611
-     - 4.8509
-     - 4.8562
-     - 4.8637
-   * - pump, vref=1.176
-     - ``vpump_high_v``
-     - at most 5.25 *
-     - 4.9328
-     - 4.8907
-     - 4.9184
-     - 4.9046
-     - 4.9087
-     - 4.9213
+     - 4.91249
+     - 4.88137
+     - 4.90487
+     - 4.89354
+     - 4.89539
+     - 4.90951
    * - pump, vref=1.176
      - ``ripple_pct``
      -
-     - 1.199
-     - 1.0652
-     - 1.1704
-     - 1.0989
-     - 1.0732
-     - 1.1756
+     - 1.35078
+     - 1.11076
+     - 1.21173
+     - 1.10456
+     - 1.29302
+     - 1.29418
+   * - pump, vref=1.176
+     - ``vpump_low_v``
+     - at least 4.80 *
+     - 4.8658
+     - 4.83833
+     - 4.86029
+     - 4.85242
+     - 4.84653
+     - 4.8603
+   * - pump, vref=1.176
+     - ``vpump_high_v``
+     - at most 5.25 *
+     - 4.93216
+     - 4.89255
+     - 4.91973
+     - 4.90647
+     - 4.90983
+     - 4.92384
    * - pump, vref=1.176
      - ``settle_us``
      -
-     - 1.5273
-     - 3.4783
-     - 2.0278
-     - 2.4281
-     - 3.3273
-     - 3.6276
+     - 1.5291
+     - 3.52914
+     - 2.07857
+     - 2.42987
+     - 3.37876
+     - 3.67916
    * - pump, vref=1.176
      - ``idd_ua``
      -
-     - 22.393
-     - 25.248
-     - 23.711
-     - 23.284
-     - 21.009
-     - 19.804
+     - 30.8136
+     - 29.0428
+     - 29.9504
+     - 27.6982
+     - 27.0691
+     - 26.9072
    * - pump, vref=1.176
      - ``vmax_v``
-     -
-     - 5.0871
-     - 5.0573
-     - 5.0861
-     - 5.0771
-     - 5.0472
-     - 5.0442
+     - at most 5.5
+     - 5.10468
+     - 5.07091
+     - 5.12062
+     - 5.08135
+     - 5.03175
+     - 5.05723
    * - pump, vref=1.176
      - ``well_forward_v``
      -
-     - 0.19463
-     - 0.19981
-     - 0.19909
-     - 0.19963
-     - 0.17066
-     - 0.17178
+     - 0.200144
+     - 0.210461
+     - 0.206298
+     - 0.209945
+     - 0.175378
+     - 0.18218
    * - pump, vref=1.176
      - ``well_forward_ramp_v``
      -
-     - 0.40282
-     - 0.34664
-     - 0.33619
-     - 0.41983
-     - 0.44033
-     - 0.39757
+     - 0.402519
+     - 0.34669
+     - 0.334409
+     - 0.420345
+     - 0.437042
+     - 0.391737
    * - pump, vref=1.176
      - ``low_decisions``
      -
      - 36
-     - 82
+     - 81
      - 47
-     - 58
-     - 77
-     - 83
+     - 57
+     - 76
+     - 82
    * - pump, vref=1.176
      - ``transfers``
      -
      - 36
-     - 82
+     - 81
      - 47
-     - 58
-     - 77
-     - 83
+     - 57
+     - 76
+     - 82
    * - pump, vref=1.176
      - ``decisions_without_one_transfer``
      -
      - 0
      - 0
      - 0
-     - not printed
+     - 0
      - 0
      - 0
    * - pump, vref=1.176
@@ -394,7 +395,7 @@ printed by its bench but judged by no row.
      - 0
      - 0
      - 0
-     - not printed
+     - 0
      - 0
      - 0
    * - pump, vref=1.176
@@ -403,171 +404,171 @@ printed by its bench but judged by no row.
      - 1
      - 1
      - 1
-     - not printed
+     - 1
      - 1
      - 1
    * - pump, vref=1.176
      - ``dead_time_min_ns``
      -
-     - 2.733
-     - 3.105
-     - 2.763
-     - 3.218
-     - 2.435
-     - 2.384
+     - 4.241
+     - 4.301
+     - 4.514
+     - 4.313
+     - 4.4
+     - 4.166
    * - pump, vref=1.176
      - ``dead_time_mean_ns``
      -
-     - 2.8148
-     - 3.4225
-     - 3.055
-     - 3.3701
-     - 2.9848
-     - 2.7813
+     - 4.29371
+     - 4.47046
+     - 4.57559
+     - 4.42757
+     - 4.53597
+     - 4.25256
    * - pump, vref=1.224
      - ``vpump_v``
      -
-     - 5.1129
-     - 5.0732
-     - 5.0993
-     - 5.0846
-     - 5.0933
-     - 5.1011
-   * - pump, vref=1.224
-     - ``vpump_low_v``
-     - at least 4.80 *
-     - 5.0682
-     - 5.0193
-     - 5.0579
-     - 5.0464
-     - 5.0554
-     - 5.0351
-   * - pump, vref=1.224
-     - ``vpump_high_v``
-     - at most 5.25 *
-     - 5.1364
-     - 5.0872
-     - 5.1146
-     - 5.0971
-     - 5.1091
-     - 5.1163
+     - 5.11604
+     - 5.07783
+     - 5.10269
+     - 5.0894
+     - 5.09544
+     - 5.1025
    * - pump, vref=1.224
      - ``ripple_pct``
      -
-     - 1.3349
-     - 1.3378
-     - 1.1108
-     - 0.99728
-     - 1.0555
-     - 1.5912
+     - 1.29304
+     - 1.56197
+     - 1.14367
+     - 1.14346
+     - 1.27774
+     - 1.84368
+   * - pump, vref=1.224
+     - ``vpump_low_v``
+     - at least 4.80 *
+     - 5.06978
+     - 5.01162
+     - 5.05742
+     - 5.04462
+     - 5.04429
+     - 5.02343
+   * - pump, vref=1.224
+     - ``vpump_high_v``
+     - at most 5.25 *
+     - 5.13593
+     - 5.09093
+     - 5.11577
+     - 5.10281
+     - 5.1094
+     - 5.1175
    * - pump, vref=1.224
      - ``settle_us``
      -
-     - 1.7783
-     - 4.2778
-     - 2.4261
-     - 2.8283
-     - 4.0762
-     - 4.3274
+     - 1.8277
+     - 4.32891
+     - 2.42879
+     - 2.87884
+     - 4.12786
+     - 4.37919
    * - pump, vref=1.224
      - ``idd_ua``
      -
-     - 23.999
-     - 30.337
-     - 23.972
-     - 23.317
-     - 20.994
-     - 24.723
+     - 30.7018
+     - 37.1141
+     - 30.3718
+     - 29.5632
+     - 27.1911
+     - 33.6332
    * - pump, vref=1.224
      - ``vmax_v``
-     -
-     - 5.3117
-     - 5.2447
-     - 5.2823
-     - 5.2673
-     - 5.2396
-     - 5.242
+     - at most 5.5
+     - 5.31408
+     - 5.24773
+     - 5.31639
+     - 5.26818
+     - 5.21753
+     - 5.23924
    * - pump, vref=1.224
      - ``well_forward_v``
      -
-     - 0.19291
-     - 0.19864
-     - 0.19996
-     - 0.1991
-     - 0.17234
-     - 0.17091
+     - 0.202548
+     - 0.208799
+     - 0.209304
+     - 0.209008
+     - 0.176387
+     - 0.183252
    * - pump, vref=1.224
      - ``well_forward_ramp_v``
      -
-     - 0.40282
-     - 0.34664
-     - 0.33619
-     - 0.41983
-     - 0.44033
-     - 0.39757
+     - 0.402518
+     - 0.34669
+     - 0.334408
+     - 0.420345
+     - 0.437042
+     - 0.391737
    * - pump, vref=1.224
      - ``low_decisions``
      -
-     - 42
-     - 99
-     - 56
-     - 67
-     - 93
+     - 41
      - 98
+     - 55
+     - 66
+     - 92
+     - 97
    * - pump, vref=1.224
      - ``transfers``
      -
-     - 42
-     - 99
-     - 56
-     - 67
-     - 93
+     - 41
      - 98
+     - 55
+     - 66
+     - 92
+     - 97
    * - pump, vref=1.224
      - ``decisions_without_one_transfer``
      -
      - 0
      - 0
-     - not printed
      - 0
-     - not printed
-     - 98
+     - 0
+     - 0
+     - 0
    * - pump, vref=1.224
      - ``transfers_not_asked``
      -
      - 0
      - 0
-     - not printed
+     - -7.10543E-15
      - 0
-     - not printed
-     - 1.4211e-14
+     - 0
+     - 1.42109E-14
    * - pump, vref=1.224
      - ``transfers_per_low``
      -
      - 1
      - 1
-     - not printed
      - 1
-     - not printed
+     - 1
+     - 1
      - 1
    * - pump, vref=1.224
      - ``dead_time_min_ns``
      -
-     - 2.639
-     - 3.071
-     - 2.609
-     - 3.085
-     - 2.384
-     - 2.385
+     - 4.232
+     - 4.298
+     - 4.472
+     - 4.278
+     - 4.409
+     - 4.128
    * - pump, vref=1.224
      - ``dead_time_mean_ns``
      -
-     - 2.7975
-     - 3.4245
-     - 2.9918
-     - 3.3319
-     - 2.9815
-     - 2.7701
+     - 4.29465
+     - 4.4569
+     - 4.58031
+     - 4.42577
+     - 4.52313
+     - 4.28579
 
 The pump log also prints the measures behind these figures (``vdd_final``, ``vpump_final``,
 ``vpump_pp``, ``vpump_low``, ``vpump_high``, ``enter_time``, ``idd_avg``, ``vmax``,
@@ -615,18 +616,7 @@ These rows were met, but with little room.
 Netlists used
 -------------
 
-The schematics changed while the set ran. shunt_switch and trim_bank received new drain and
-source areas and perimeters for their switch devices, clock_driver received plate-loaded delay
-stages, and the pump testbench added the delay nodes to its forward-bias figure. Every run copies
-the netlists when it starts, so the columns do not all share one netlist:
-
-* compression at ss_cold_3v6, ff_hot_3v0, ff_passives_high and ss_passives_low used the earlier
-  shunt_switch and trim_bank.
-* compression at sf_cold and fs_cold, and rf at ss_cold_3v6, used the new shunt_switch and the
-  earlier trim_bank.
-* rf at the other five crossings used both new cells, and switch_op used the new shunt_switch
-  at every crossing.
-* Every pump run used the earlier clock_driver and the earlier pump testbench.
-
-Running ``crossings/run.sh`` again once the schematics stand still puts every column on one
-netlist.
+Every run of the set used the same netlists. A first run with the drawn cells' schematics kept
+trim code 7, the end of the range, at every crossing, because C2 is sized for the capacitance
+that the drawn cells add at each port. The set therefore runs on the extracted core, as
+sign-off does.

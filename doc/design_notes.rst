@@ -150,6 +150,21 @@ each is set by one large device per port and by MIM capacitors whose mismatch is
 a percent at these areas. Settling and supply current follow the pump's charge per transfer,
 which is set by the fly capacitors and the supply, not by matching.
 
+CI time
+-------
+A whole-circuit transient costs 80 to 100 s of CPU for each simulated microsecond on this
+machine when the cores are shared, against the 44 s first estimated. The solver is not the cost:
+KLU gave the same time, and a larger step cap at clock edges (5 ns for 2 ns) saved about 10 %.
+The time goes into the device evaluations of 420 MOSFETs and 73 res_xhigh_po bodies at every
+step. The runs were shortened where a figure allowed it: start-up to 9 us, a mismatch sample to
+4 us with EN right after VREF, the fast power-ups to 2 us, the pump bench to 7 us at a 0.5 ns
+step, and the comparator fault aimed at rows without samples. Even so the fresh-clone run holds
+about 190 us of whole-circuit transients (start-up and both power-ups at four corners, the 10 us
+ramp at four corners, eight samples, and the 16 us mission at four corners), and a fresh clone
+took 69 minutes and 288 CPU minutes on 8 cores, over the 30 minutes aimed at. The mission alone
+needs more than 30 minutes of wall time at every corner when it shares the machine, so its bench
+is given 90 minutes and the start-up bench 60.
+
 Two Icarus simulations in one ngspice run
 -----------------------------------------
 The first mission deck ran tr_control and the testbench's radio controller as two d_cosim
