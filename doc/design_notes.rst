@@ -78,9 +78,11 @@ in the README.
 
 The 15 ns transient is shorter than the bias islands' time constants, so the 18 dBm case at
 ff_hot and VPUMP 5.25 V was also held for 1.5 us (``benches/long_stress.py``, the
-``long_stress`` bench of ``crossings/crossings.toml``, run 2026-12-24 on the schematic with the
-junctions): 5.380 V against 5.376 V from the 15 ns run, and 16.63 dBm out against 16.62 dBm. The
-short run is not optimistic.
+``long_stress`` bench of ``crossings/crossings.toml``). ``make long-stress`` on 2026-12-24, with
+the drawn core extracted, gave 5.376 V (the on RX switch's gate to its drain) and 16.66 dBm out,
+the same 5.376 V as the sign-off run's 15 ns transient at ff_hot. An earlier run of the same
+script on the schematic gave 5.380 V against 5.376 V from 15 ns. The short run is not
+optimistic.
 
 Regulation window
 -----------------

@@ -148,7 +148,8 @@ built yet.
    * - V7
      - The 15 ns stress transient is shorter than the bias time constants.
      - lesser
-     - One 1.5 us run at ff_hot with the junctions: 5.380 V against 5.376 V from 15 ns.
+     - One 1.5 us run at ff_hot with the junctions and the extracted core: 5.376 V, the same as
+       from 15 ns.
      - ``make long-stress``, recorded in the design notes (outside CI)
    * - V8
      - tests/cases held ngspice raw waveforms that its own decks produce.
