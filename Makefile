@@ -49,7 +49,7 @@ signoff: rtl venv layout
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the main job: the whole switch's mission at tt, with its plots
-mission: rtl venv
+mission: rtl venv layout
 	signoff sim $(CONFIG) mission --corner tt --out $(SIM)/mission
 	PYTHONPATH=python python3 benches/plot_mission.py $(SIM)/mission doc/plots
 

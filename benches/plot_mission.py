@@ -37,7 +37,7 @@ def main(out, plots, run="signoff sim signoff/tr_switch.toml mission --corner tt
     for axis in axes:
         axis.legend(loc="upper left", fontsize=7)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Mission at tt, schematic ({run})", fontsize=9)
+    figure.suptitle(f"Mission at tt, drawn core extracted ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(Path(plots) / "mission_tt.png", dpi=90)
     print(f"wrote {Path(plots) / 'mission_tt.png'}")

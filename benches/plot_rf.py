@@ -37,7 +37,7 @@ def main(folder, out, run):
         axis.set_ylabel("dB")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"Trimmed S-parameters, schematic ({run})", fontsize=9)
+    figure.suptitle(f"Trimmed S-parameters, drawn core extracted ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     print(f"wrote {out}")

@@ -17,6 +17,14 @@ def rows():
     return found
 
 
+def netlists():
+    """Each bench's netlist: the drawn core extracted where the bench simulates a drawn cell."""
+    config = tomllib.loads(Path("signoff/tr_switch.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return {bench["name"]: "extracted core" if drawn & set(bench.get("cell", [])) else "schematic"
+            for bench in config.get("bench", [])}
+
+
 def limit(row):
     parts = []
     if "min" in row:
@@ -37,16 +45,17 @@ def table(values_csv, run):
             if record["value"]:
                 values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
     lines = [BEGIN, "",
-             f"Made by `{run}`. The netlist column says whether a row's bench simulated the drawn "
-             "core as extracted from its layout or the schematic; blocks outside the drawn core are "
-             "always schematic. A worst figure over samples or over VREF values counts them in "
-             "parentheses.", "",
+             f"Made by `{run}`. In the netlist column, extracted core means that the bench simulated "
+             "shunt_switch and trim_bank as extracted from their layouts, with every other block "
+             "from its schematic (sign-off's own table calls such a mixed run schematic). A worst "
+             "figure over samples or over VREF values counts the runs in parentheses.", "",
              "| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
+    bench_netlist = netlists()
     for row in rows():
         found = values.get(row["name"], {})
         cells, status = [], "met"
-        netlists = sorted({netlist for _, netlist in found.values()})
+        netlist = bench_netlist.get(row["figure"].split(".")[0], "not built")
         for corner in CORNERS:
             here = {where: v for where, v in found.items()
                     if where == corner or where.startswith(corner + " ")}
@@ -63,7 +72,7 @@ def table(values_csv, run):
         if row.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {', '.join(netlists)} | {status} |")
+                     + f" | {netlist} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 
