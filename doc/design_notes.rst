@@ -163,7 +163,7 @@ step. The runs were shortened where a figure allowed it: start-up to 9 us, a mis
 step, and the comparator fault aimed at rows without samples. Even so the fresh-clone run holds
 about 190 us of whole-circuit transients (start-up and both power-ups at four corners, the 10 us
 ramp at four corners, eight samples, and the 16 us mission at four corners), and a fresh clone
-took 69 minutes and 288 CPU minutes on 8 cores, over the 30 minutes aimed at. The mission alone
+took 85 minutes and 535 CPU minutes on 8 cores (0d0a6b0, 2026-12-24), over the 30 minutes aimed at. The mission alone
 needs more than 30 minutes of wall time at every corner when it shares the machine, so its bench
 is given 90 minutes and the start-up bench 60.
 
