@@ -82,7 +82,8 @@ def regulation(corner, codes, gates, pairs, forward, stop, en_at):
                "write regulation.raw " + " ".join(f"v({name})" for name in saved) + " i(vsvdd)"]
     control += stress.maxima_commands(pairs, "pair")
     control += stress.maxima_commands(forward, "junction", signed=True)
-    deck = wholechip.deck(f"startup at {corner.name}", whole_body(corner, codes, en_at=en_at), control)
+    deck = wholechip.deck(f"startup at {corner.name}", whole_body(corner, codes, en_at=en_at), control,
+                          wholechip.START_UP_TRUNCATION)
     log = rfcore.run_ngspice(corner.folder, "regulation", deck)
     data = raw.read_raw(corner.folder / "regulation.raw")
     return data, stress.read_maxima(log, "pair", len(pairs)), stress.read_maxima(log, "junction", len(forward))
@@ -116,7 +117,8 @@ def powerup(corner, codes, name, case, forward):
     control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
                f"write {name}.raw " + " ".join(f"v({signal})" for signal in SIGNALS)]
     control += stress.maxima_commands(forward, "junction", signed=True)
-    log = rfcore.run_ngspice(corner.folder, name, wholechip.deck(f"power-up, {name}", body, control))
+    log = rfcore.run_ngspice(corner.folder, name, wholechip.deck(f"power-up, {name}", body, control,
+                                                                wholechip.START_UP_TRUNCATION))
     junction = stress.read_maxima(log, "junction", len(forward))
     data = raw.read_raw(corner.folder / f"{name}.raw")
     t = data["time"].real

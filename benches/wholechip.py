@@ -93,6 +93,16 @@ def switch(corner, tx="tx", ant="ant", rx="rx"):
             f"ctl_tx ctl_rx ctl_stop reg_ok vdd vccd 0 tr_switch {corner.wells}"]
 
 
-def deck(title, body, control):
+# ngspice lowers the truncation-error tolerance TRTOL from SPICE's 7 to 1 whenever a deck holds an
+# XSPICE A device (its xtrtol default), which took 2.7 times the time points of the same circuit
+# without the bridges. At 7 the trapezoidal rule rang on a floating NAND stack node of the clock
+# driver (a false 5.9 V), and the mission's burst loss read 0.4 dB high. The start-up decks, which
+# carry no RF signal, run at 3, where start-up at tt and ss_cold gave the figures of 1 (design
+# notes, CI time); the mission keeps ngspice's 1 for its 2.45 GHz bursts.
+START_UP_TRUNCATION = "option xtrtol=3"
+
+
+def deck(title, body, control, truncation=None):
+    options = [truncation] if truncation else []
     return "\n".join([f"* {title}", *body, ".control", "set num_threads=1", "set filetype=ascii",
-                      *control, ".endc", ".end", ""])
+                      *options, *control, ".endc", ".end", ""])
