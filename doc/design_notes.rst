@@ -118,7 +118,10 @@ Every junction of the whole circuit is held to 0.3 V forward (row well_junction_
    the stack node of its output latch's NOR, a level shifter's input node over VCCD (0.53 V at
    ss_cold during the VDD-first ramp), and the feedback node of a clock-driver flop below VSS.
    None of them carries a steady current, but each needs its own holding capacitor or a slower
-   edge, so the row stays listed in ``signoff/pending`` with the sign-off run's figure.
+   edge, so the row stays listed in ``signoff/pending`` with the sign-off run's figure. With the
+   start-up decks at a truncation tolerance of 3 (CI time, below) the stack node of the
+   comparator latch's NOR reads 0.55 V at ss_cold in the start-up run, and the four corners 0.45
+   to 0.55 V.
 
 The drawn core
 --------------
@@ -154,18 +157,57 @@ which is set by the fly capacitors and the supply, not by matching.
 
 CI time
 -------
-A whole-circuit transient costs 80 to 100 s of CPU for each simulated microsecond on this
-machine when the cores are shared, against the 44 s first estimated. The solver is not the cost:
-KLU gave the same time, and a larger step cap at clock edges (5 ns for 2 ns) saved about 10 %.
-The time goes into the device evaluations of 420 MOSFETs and 73 res_xhigh_po bodies at every
-step. The runs were shortened where a figure allowed it: start-up to 9 us, a mismatch sample to
-4 us with EN right after VREF, the fast power-ups to 2 us, the pump bench to 7 us at a 0.5 ns
-step, and the comparator fault aimed at rows without samples. Even so the fresh-clone run holds
-about 190 us of whole-circuit transients (start-up and both power-ups at four corners, the 10 us
-ramp at four corners, eight samples, and the 16 us mission at four corners), and a fresh clone
-took 85 minutes and 535 CPU minutes on 8 cores (0d0a6b0, 2026-12-24), over the 30 minutes aimed at. The mission alone
-needs more than 30 minutes of wall time at every corner when it shares the machine, so its bench
-is given 90 minutes and the start-up bench 60.
+A whole-circuit transient cost 80 to 100 s of CPU for each simulated microsecond on this machine
+when the cores are shared, against the 44 s first estimated, and a fresh clone took 85 minutes and
+535 CPU minutes on 8 cores (0d0a6b0). The runs had already been shortened where a figure allowed
+it: start-up to 9 us, a mismatch sample to 4 us with EN right after VREF, the fast power-ups to
+2 us, the pump bench to 7 us at a 0.5 ns step, and the comparator fault aimed at rows without
+samples. About 190 us of whole-circuit transient remain (start-up and both fast power-ups at four
+corners, the 10 us ramp at four corners, eight samples, and the 16 us mission at four corners).
+
+Where the time goes, read from ngspice's ``rusage`` on the first 2 us of the start-up deck at tt
+with the extracted core: 4,000 accepted time points a microsecond, most of them in the 15 ns after
+each clock edge, about four Newton iterations each, and 3.6 ms of device evaluation an iteration.
+The extracted switches and trim banks bring 136 finger devices where the schematic has 16 (540
+MOSFETs in all); the schematic netlist ran about 20 % faster at the same time points. None of
+these lowered the number of time points: vntol at 1e-4 or 1e-3, abstol at 1e-9, bypass, itl4 at
+30 and gear (which took more) on the extracted core, and on the schematic netlist the RF core
+replaced by its gate loads, the junction diodes left out (both only as a diagnosis, never in a
+bench) and the bridges' delays. Taking tr_control's XSPICE bridges out of the schematic deck did:
+3,379 time points against 8,140, with VPUMP within 3 mV. ngspice sets TRTOL to 1 instead of
+SPICE's 7 whenever a deck holds any XSPICE A device, its ``xtrtol`` default; a five-stage ring
+oscillator took 3,231 time points with one idle ``d_pullup`` beside it against 1,406 without, and
+``option xtrtol=7`` gave the 1,406 back.
+
+TRTOL was tried at three values on the whole circuit:
+
+- 7: 2.7 times fewer time points, but the trapezoidal rule rang on the floating stack node of a
+  NAND in the clock driver (5.86 V with 3.3 V supplies, its neighbours alternating in sign from
+  point to point), so ``startup.vmax_v`` read 5.73 V at tt; and the mission's burst loss read
+  1.81 to 1.85 dB against 1.42 dB, three errors. Gear at 7 removed the false peak (5.22 V) but ran
+  the 9 us start-up in 704 s against 413 s for the trapezoidal rule at 7; xmu of 0.45 and 0.4 at
+  7 still showed the peak in the first 1.2 us (4.48 V and 3.92 V against 3.72 V).
+- 3: the first 1.2 us gave the largest pair and the most forward junction of TRTOL 1 (3.722 V
+  against 3.719 V, 0.423 V against 0.420 V) for 113 s of CPU against 156 s. The whole start-up
+  bench then gave, against the fresh-clone run of 0d0a6b0 at TRTOL 1: at tt, settle_us 2.061
+  (2.061), ripple_pct 1.638 (1.640), idd_ua 31.06 (30.79), il_step_db 0.00012 (0.00012),
+  well_forward_v 0.491 (0.490); at ss_cold, settle_us 3.714 (3.714), ripple_pct 1.684 (1.715),
+  il_step_db 0.00025 (0.00027), well_forward_v 0.550 (0.529). The mission at 3 read 1.55 dB of
+  burst loss against 1.42 dB, with no error, in 1,687 s of CPU against 2,311 s.
+- 1: ngspice's own value with the bridges.
+
+So the start-up bench's decks (the start-up run, its mismatch samples and the three power-ups,
+which carry no RF signal) run at ``xtrtol=3`` and the mission keeps 1 for its 2.45 GHz bursts. In
+the fresh-clone run of be30d1e (2026-12-24) the eight samples' largest pair read 5.245 V against
+5.311 V at 1, both under the 5.5 V row; every other start-up figure is in the README's table. That
+run took 72 minutes on 8 cores against 85; for its first 16 minutes it shared the machine with
+one more mission run, and its last 25 minutes ran only the four missions, the longest more than
+40 minutes of CPU. The mission is the longest run (2,311 s of CPU at tt, near 40 minutes of wall
+time when it shares the machine), so the fresh-clone run cannot come under 30 minutes with it as
+it is; its bench keeps 90 minutes and the start-up bench 60. What would bring it down is a
+tighter tolerance in the bursts only, short against the run's length, which one ngspice transient
+cannot give, or a mission that starts from a regulated VPUMP, which would no longer test the
+start-up it now includes.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------

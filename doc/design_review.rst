@@ -159,8 +159,11 @@ built yet.
    * - V9
      - CI took 26.5 minutes with the checks still to add.
      - lesser
-     - Shorter transients (start-up 9 us, a mismatch sample 5.5 us, fast power-ups 2 us, the
-       pump bench 8 us at a 0.5 ns step); where the time goes is in the design notes.
+     - Shorter transients (start-up 9 us, a mismatch sample 4 us, fast power-ups 2 us, the
+       pump bench 7 us at a 0.5 ns step); the start-up decks at a truncation tolerance of 3
+       instead of the 1 that ngspice sets beside XSPICE devices, the mission kept at 1. Not met:
+       the mission alone needs about 40 minutes of wall time a corner. Where the time goes is in
+       the design notes (CI time).
      - the wall time of ``.ci/run`` on a fresh clone
    * - W1
      - The off switch stays at 5.59 V from drain to body at ff_hot whatever is done to the trim
