@@ -4,7 +4,7 @@ VENV := .venv
 SIM := build/sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout test unit signoff mission crossings long-stress clean
+.PHONY: all rtl venv layout test unit signoff mission crossings long-stress calibration flow clean
 
 all: rtl layout
 
@@ -52,6 +52,14 @@ signoff: rtl venv layout
 mission: rtl venv layout
 	signoff sim $(CONFIG) mission --corner tt --out $(SIM)/mission
 	PYTHONPATH=python python3 benches/plot_mission.py $(SIM)/mission doc/plots
+
+# the model's kept trim codes against the transistors' at every corner, into doc/calibration.rst
+calibration: venv layout
+	python3 benches/calibration.py --run build/calibration
+
+# tr_control through the stock sky130hd flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
 
 # records outside CI: the shortest benches at the corner crossings, and the 18 dBm stress held
 # for 1.5 us at ff_hot

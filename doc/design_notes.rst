@@ -209,6 +209,15 @@ tighter tolerance in the bursts only, short against the run's length, which one 
 cannot give, or a mission that starts from a regulated VPUMP, which would no longer test the
 start-up it now includes.
 
+The run folders of that fresh-clone run give the whole budget. The tr_switch configuration's
+spec group took 4,031 s of wall time, and its single-threaded runs added up to 26,483 s: startup
+11,160 s (four corners and eight samples), mission 9,640 s, pump 3,744 s (eight nominal runs and
+sixteen samples), compression 1,880 s and rf 59 s. Spread perfectly over 8 cores that is 55
+minutes, before the faults and the two drawn blocks' configurations, so no ordering of the runs
+can bring the fresh clone under 30 minutes. In that run sign-off started the runs in the order
+of the rows that use them, so the four missions waited 26 minutes behind the start-up runs and
+their samples, and their own 40 minutes then set the end of the run.
+
 Two Icarus simulations in one ngspice run
 -----------------------------------------
 The first mission deck ran tr_control and the testbench's radio controller as two d_cosim
@@ -283,3 +292,84 @@ The first run in a folder whose name had capitals found no sequencer: "Unable to
 file" for the compiled tr_control, so EN never rose in the mission and the power-up transients
 counted four errors each. ngspice lowercases the text of a .model line, quotes included. The
 benches now copy the compiled logic into each run folder and name it there.
+
+READY on a short MODE_TX pulse
+------------------------------
+The logic bench pulsed MODE_TX low for 99 ns in transmit, across one clock edge, and READY rose
+again 1 cycle after the pin came back while the synchroniser still held the pulse. Two cycles
+later the sequencer took the pulse as a change, turned the TX switch on and dropped READY, and the
+TX switch stayed on for 11 cycles. A radio that opens its burst at the READY edge would have sent
+it into an on TX switch. READY compared only the pin with the target mode. It now also needs both
+synchroniser stages equal to the target, which changes nothing for a clean change because both
+stages hold the new mode long before the sequencer reaches DONE.
+
+Logic benches
+-------------
+The logic bench runs two Icarus testbenches. ``benches/logic_tb.sv`` places tr_control in the
+behavioural model of the whole switch, clocks it at 10 MHz and changes its pins 20 ns after a
+rising edge. It powers up with EN low and expects both switches on, the pump stopped and VPUMP
+at VDD. After EN in transmit it expects every edge to pump until the first high decision, the
+flag within 64 cycles, the unused switch off once the flag and 16 cycles are there, and READY
+exactly 24 cycles later. Over 200 regulating cycles REG_OK must drop for single decisions 10 to
+40 apart with nothing else moving. Mode changes are made in DONE (both ways), MAKE, SETTLE and
+START, and each must drop READY within a gate delay of the pin, turn the new switch on 2 to 3
+cycles after the pin and the old one off exactly 10 cycles later, and raise READY 24 cycles after
+that. MODE_TX is also pulsed across one edge and within one cycle, and EN is dropped in MAKE and
+in SETTLE. A comparator forced low must clear the flag and drop READY with the mode held, and
+VREF at 0 V must leave the flag unset, both switches on and the pump stopped 64 cycles after the
+release. The switch commands are sampled on both clock edges and after every change through the
+whole run, and they must never be both off or unknown, nor move at the edge after a high READY.
+``benches/reset_tb.sv`` holds EN low while CLK, MODE_TX and REG_OK go through X, Z and known
+levels, at power-up and after a run to READY, and counts every output that is X, Z or never
+sampled.
+
+The flag clears after 16 rising-edge samples of REG_OK in a row, which is 16 cycles or 32
+comparator decisions. The architecture's Operation section speaks of 16 consecutive low
+decisions, so the stuck-low check accepts 8 to 18 cycles and the datasheet gives the RTL's count.
+
+The planted logic fault sends a change made in DONE straight to SETTLE, so that the old switch
+turns off in the cycle that the new one turns on. The logic bench counted 10 failures with it.
+
+The flow
+--------
+``flow/run.sh`` takes tr_control through the stock OpenROAD flow on sky130hd and writes
+everything under the bench's run folder (``build/flow`` from ``make flow``). The flow repairs at
+the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries together, which were
+the slowest and fastest of their kind for a flip-flop's clock-to-Q, and repairs timing after the
+clock tree against the built tree with 0.1 ns of hold margin. The final layout is timed once for
+each corner on its extracted parasitics, with 5 % early and late derates on cells and nets. EN,
+MODE_TX and REG_OK are asynchronous, so they are held to 10 ns, a tenth of the clock period,
+instead of a clocked check. That bound also times the combinational paths from EN to every
+output and from MODE_TX to READY, which are never declared false. The block is about 120 cells
+and 1,500 um2, and it closes with about 3 ns of setup slack against that bound (MODE_TX to READY
+at the slow corner), 0.11 ns of hold slack (a reset removal check at the fast corner) and no
+routing, antenna or electrical violation, in about three minutes. Synthesis maps with the
+platform's typical library, and the parasitics come from the platform's single extraction
+rules, so there are no separate slow and fast RC corners.
+
+Behavioural model
+-----------------
+``model/rf_model.sv`` treats each side of rf_core as a chain of ABCD two-ports from its port to
+ANT: a shunt of C2 and the trim bank, series Cin, a shunt of the switch in series with Cs, and
+series L (with its loss) and Cst. Both sides load ANT together with each side's C1, the 60 fF
+wire and the bleed, and insertion loss, isolation and ANT return loss follow with 50 Ohm on all
+three ports. The on switch is a resistance that follows the gate level as R_series + K / (V -
+V_t), fitted at VDD, 4.80 V and 5.25 V. The off switch is C_off with a parallel loss, and each
+trim code is a capacitance with its own Q at 2.45 GHz. The model bench measures all of these at
+2.45 GHz on the extracted switch and trim bank at the corner's supply and temperature, with the
+kit's well diodes beside them as in the other benches, and compares the model with the trimmed
+transistor .ac. The insertion loss agreed within 0.015 dB at tt, 0.011 dB at ss_cold, 0.014 dB
+at ss_hot and 0.019 dB at ff_hot, isolation within 0.05 dB, and return loss within 0.1 dB
+except near its 37 dB null at ss_hot and ff_hot (0.6 to 0.7 dB).
+
+With the planted narrow-switch fault applied to a copy of the tree, the bench at tt measured
+R_on rising from 4.36 to 43.3 Ohm and C_off falling from 199 to 63 fF. The model's insertion
+loss rose from 1.332 to 2.680 dB and the transistors' from 1.317 to 2.680 dB, and both kept code
+7, so the fault moves the model's figure as much as the transistors'.
+
+The pump's approach to its level is not a single exponential, so the bench fits VPUMP just
+before each transfer from VDD to 5.35 V over a 5.4 us transient, within 8 to 25 mV RMS. The
+fitted final level is then only a parameter of that approach (8.34 V at ff_hot, above twice
+VDD), and a fit up to 4.2 us gave quite different pairs. The model uses the pair for the
+start-up and the comparator for the level, so it is never driven past 5.35 V. Ripple is not a
+figure of the model, and its transfers near the level are smaller than the transistors'.

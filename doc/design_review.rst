@@ -39,8 +39,9 @@ built yet.
      - serious
      - tr_control keeps a regulated flag, set by the first REG_OK after a low decision and
        cleared by 16 consecutive lows or EN low; READY falls and the mode is held when it clears.
-     - ``mission.errors`` counts every READY drop without a mode change; the logic bench with a
-       stuck-low comparator is not built yet and is listed in ``signoff/pending``
+     - ``mission.errors`` counts every READY drop without a mode change; ``logic.failures``
+       (row logic_bench) drives the regulating REG_OK pattern, a stuck-low comparator and a
+       missing VREF around the behavioural model
    * - R4
      - With the deep n-well at AC ground the off switch's gate and body follow about a third
        of the drain swing, giving 5.35 V at ff_hot.
@@ -59,10 +60,12 @@ built yet.
      - serious
      - A missing or late VREF reads as regulated and the flag needs a low decision first;
        the start state stops the pump after 64 cycles without the flag. No clamp fits between
-       5.15 V and 5.5 V, so a stuck comparator stays a hazard of use for the datasheet.
+       5.15 V and 5.5 V, so a stuck comparator stays a hazard of use, stated in the datasheet's
+       hazards of use.
      - ``startup.powerup_errors`` (row power_up) brings VREF up after EN in both supply orders
        and at a 10 us ramp; the planted comparator fault (inputs swapped) is caught by row
-       regulation_window_low on the pump bench
+       regulation_window_low on the pump bench; ``logic.failures`` (row logic_bench) holds the
+       sequencer's answer to a stuck-low comparator and to VREF at 0 V
    * - R7
      - The kit's on resistance is 3.9 Ohm at tt and 5.3 Ohm at ss_hot, not 2.5 Ohm, so the
        loss budget was optimistic.

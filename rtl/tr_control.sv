@@ -178,7 +178,10 @@ module tr_control (
     assign rx_on = rx_keep | ~en;
 
     // The synchronised mode lags the pin by two to three cycles, so READY is also gated by the
-    // pin itself to avoid a stale 1 for the old mode.
-    assign ready = en & (phase == DONE) & regulated & (mode_tx == mode_target);
+    // pin itself to avoid a stale 1 for the old mode, and by both synchroniser stages, so that a
+    // pin pulsed and restored between two edges cannot raise READY while the pulse is still on
+    // its way to the sequencer.
+    assign ready = en & (phase == DONE) & regulated & (mode_tx == mode_target) &
+                   (mode_sync == {2{mode_target}});
 
 endmodule

@@ -14,7 +14,10 @@ def cases(tmp_path_factory):
     """The hand-typed cases beside the raw files that ngspice writes from the decks here."""
     folder = tmp_path_factory.mktemp("cases")
     for path in CASES.iterdir():
-        shutil.copy(path, folder)
+        if path.is_dir():
+            shutil.copytree(path, folder / path.name)
+        else:
+            shutil.copy(path, folder)
     for deck in DECKS:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:

@@ -71,8 +71,7 @@ Made by `.ci/run, fresh clone of be30d1e, 2026-12-24`. In the netlist column, ex
 
 <!-- end of results -->
 
-The rows marked not measured have no bench yet (model, logic and flow), and they are listed in
-`signoff/pending` with every row that is missed. Every simulation holds the kit's well junctions
+Every row that is missed is listed in `signoff/pending`. Every simulation holds the kit's well junctions
 of the drawn core. A P1dB of 24 dBm means that 1 dB of compression was not reached at the top of
 the sweep. The untrimmed figures, the kept trim codes and the mission's burst figures are in each
 bench's log under `build/signoff/tr_switch/spec/`.
@@ -89,6 +88,10 @@ Those limits are the project's own, set from the extracted cells with the margin
 configurations. The figures at the crossings of the specification's ranges (slow and cold at
 3.6 V, fast and hot at 3.0 V, passives against transistors) are in `doc/crossings.rst`, and the
 design failures met on the way, with their causes, in `doc/design_notes.rst`.
+
+The datasheet, `doc/datasheet.rst`, gives the same table with the untrimmed figures beside the
+trimmed ones, the trim procedure, the start-up and mode-change timing, the hazards of use and
+the main curves.
 
 ## Plots
 
@@ -124,6 +127,7 @@ trim_bank (right).
 | pump_comparator | `circuits/pump_comparator.spice` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
 | tr_switch | `circuits/tr_switch.spice` | the whole IP below tr_control, which the testbenches run in d_cosim with Icarus |
+| tr_switch_model | `model/tr_switch_model.sv`, `model/pump_model.sv`, `model/rf_model.sv` | real-number SystemVerilog model of the whole IP for the radio's testbench: tr_control's RTL, the pump's approach to its level with one transfer a low decision, and both pi networks as two-port matrices |
 
 ## Pins
 
@@ -159,14 +163,17 @@ Two commands on a fresh machine, from the project root:
 `make test` is what `.ci/run` calls after it has checked the machine's tools. It creates a Python
 virtual environment in `.venv` with numpy, scikit-rf and matplotlib (`python/requirements.txt`),
 builds the drawn core with Magic (`make layout`), and runs `signoff run` on every configuration
-in `signoff/`. Two records are kept outside CI: `make crossings` runs the shortest benches at
-the crossings into `doc/crossings.rst`'s table, and `make long-stress` holds the 18 dBm stress
-for 1.5 us at ff_hot.
+in `signoff/`. Three records are kept outside CI: `make crossings` runs the shortest benches at
+the crossings into `doc/crossings.rst`'s table, `make long-stress` holds the 18 dBm stress
+for 1.5 us at ff_hot, and `make calibration` sweeps both trim codes with the behavioural model
+at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
+flow on its own, as the flow bench does.
 
 The project needs `signoff`, the sign-off command installed on these machines, along with
 ngspice 45, Icarus Verilog, Magic and the sky130A kit under `$PDK_ROOT`. The last line of
 `signoff run` is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+means that everything that failed is listed in `signoff/pending`, which `make test` prints. The flow bench also needs Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`.
 
 ## Layout of the project
 
@@ -176,8 +183,10 @@ means that everything that failed is listed in `signoff/pending`, which `make te
 | `layout/` | Magic Tcl scripts of the drawn core, and the script that draws their PNGs |
 | `crossings/` | the configuration and script of the crossings, outside CI |
 | `rtl/` | tr_control and its build script for d_cosim |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `mission`, and the drawn blocks' `ron_coff` and `trim_step` |
+| `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
+| `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `mission`, `model`, `logic` (with its Icarus testbenches), and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
-| `doc/` | design review, design notes, crossings and plots |
+| `doc/` | datasheet, design review, design notes, crossings, calibration and plots |
