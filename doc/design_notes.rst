@@ -218,6 +218,13 @@ can bring the fresh clone under 30 minutes. In that run sign-off started the run
 of the rows that use them, so the four missions waited 26 minutes behind the start-up runs and
 their samples, and their own 40 minutes then set the end of the run.
 
+The fresh-clone run of 792ba8a (2026-12-24), with the model, logic and flow benches added, took
+78 minutes (4,653 s) on 8 cores, of which the tr_switch spec group took 4,229 s and its faults
+334 s. Its runs added up to 28,324 s: mission 10,934 s, startup 10,571 s, pump 4,154 s,
+compression 1,857 s, model 561 s (four corners), flow 181 s, rf 65 s and logic 1 s. The new
+benches cost 12 minutes of CPU, and the missions, which started 24 minutes into the run, still
+set its end at about 45 minutes of wall time each.
+
 Two Icarus simulations in one ngspice run
 -----------------------------------------
 The first mission deck ran tr_control and the testbench's radio controller as two d_cosim
