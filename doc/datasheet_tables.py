@@ -1,12 +1,10 @@
 """Writes the datasheet's results, untrimmed figures and curves from one sign-off run of tr_switch."""
-import csv
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import CORNERS, held, limit, netlists, rows
+from results_table import CORNERS, result_rows
 
 DATASHEET = Path("doc/datasheet.rst")
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
@@ -36,31 +34,7 @@ def list_table(header, body):
 
 
 def results(out, run):
-    values = defaultdict(dict)
-    with open(Path(out) / "spec" / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record["value"]:
-                values[record["row"]][record["where"]] = float(record["value"])
-    sources = netlists()
-    body = []
-    for row in rows():
-        found = values.get(row["name"], {})
-        bench = row["figure"].split(".")[0]
-        cells, status = [], "met"
-        for corner in CORNERS:
-            here = [v for where, v in found.items() if where == corner or where.startswith(corner + " ")]
-            if not here:
-                applies = corner in row.get("corners", ("tt",) if "samples" in row else CORNERS)
-                cells.append("not measured" if applies else "")
-                status = "not measured" if applies else status
-                continue
-            worst = min(here) if "min" in row else max(here)
-            cells.append(f"{worst:.4g}" + (f" ({len(here)} runs)" if len(here) > 1 else ""))
-            if not held(row, worst) and status == "met":
-                status = "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
-        body.append([row["name"], limit(row)] + cells + [sources.get(bench, "not built"), status])
+    body = result_rows(Path(out) / "spec" / "values.csv")
     lines = [f"Made by ``{run}``. Extracted core means that the bench simulated shunt_switch and "
              "trim_bank as extracted from their layouts, with every other block from its "
              "schematic. A worst figure over samples or over VREF values counts the runs in "

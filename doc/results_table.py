@@ -42,12 +42,47 @@ def held(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def table(values_csv, run):
+def read_values(values_csv):
     values = defaultdict(dict)
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["value"]:
-                values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
+                values[record["row"]][record["where"]] = float(record["value"])
+    return values
+
+
+def corner_cells(row, found):
+    """A row's worst value at each corner as table cells, and its status."""
+    cells, status = [], "met"
+    for corner in CORNERS:
+        here = [value for where, value in found.items() if where == corner or where.startswith(corner + " ")]
+        if not here:
+            applies = corner in row.get("corners", ("tt",) if "samples" in row else CORNERS)
+            cells.append("not measured" if applies else "")
+            status = "not measured" if applies else status
+            continue
+        worst = min(here) if "min" in row else max(here)
+        cells.append(f"{worst:.4g}" + (f" ({len(here)} runs)" if len(here) > 1 else ""))
+        if not held(row, worst) and status == "met":
+            status = "missed"
+    if row.get("stretch"):
+        status += " (stretch)"
+    return cells, status
+
+
+def result_rows(values_csv):
+    """Every locked row as row, limit, corner cells, source and status."""
+    values = read_values(values_csv)
+    sources = netlists()
+    body = []
+    for row in rows():
+        cells, status = corner_cells(row, values.get(row["name"], {}))
+        source = sources.get(row["figure"].split(".")[0], "not built")
+        body.append([row["name"], limit(row), *cells, source, status])
+    return body
+
+
+def table(values_csv, run):
     lines = [BEGIN, "",
              f"Made by `{run}`. In the source column, extracted core means that the bench simulated "
              "shunt_switch and trim_bank as extracted from their layouts, with every other block "
@@ -55,28 +90,7 @@ def table(values_csv, run):
              "figure over samples or over VREF values counts the runs in parentheses.", "",
              "| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Status |",
              "|---|---|---|---|---|---|---|---|"]
-    bench_netlist = netlists()
-    for row in rows():
-        found = values.get(row["name"], {})
-        cells, status = [], "met"
-        netlist = bench_netlist.get(row["figure"].split(".")[0], "not built")
-        for corner in CORNERS:
-            here = {where: v for where, v in found.items()
-                    if where == corner or where.startswith(corner + " ")}
-            if not here:
-                applies = corner in row.get("corners", ("tt",) if "samples" in row else CORNERS)
-                cells.append("not measured" if applies else "")
-                status = "not measured" if applies else status
-                continue
-            worst = min(here.values()) if "min" in row else max(here.values())
-            mark = f" ({len(here)} runs)" if len(here) > 1 else ""
-            cells.append(f"{worst[0]:.4g}{mark}")
-            if not held(row, worst[0]) and status == "met":
-                status = "missed"
-        if row.get("stretch"):
-            status += " (stretch)"
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {netlist} | {status} |")
+    lines += ["| " + " | ".join(record) + " |" for record in result_rows(values_csv)]
     lines += ["", END]
     return "\n".join(lines)
 
