@@ -345,15 +345,6 @@ def measure_pump(corner):
     return fit_exponential(edges[inside], levels[inside])
 
 
-def trim_losses(corner):
-    """Insertion loss of each code in the transistors' trim search, read back from its runs."""
-    losses = {}
-    for mode, (_, read) in rf.TRIM_DRIVE.items():
-        losses[mode] = [rfcore.loss_db(raw.read_raw(corner.folder / f"trim_{mode}_{code}.raw")
-                                       [f"v({read.lower()})"][0]) for code in range(8)]
-    return losses
-
-
 def transistor_figures(corner):
     kept = rf.trim_search(corner)
     networks = rf.measure(corner, kept["tx"], kept["rx"], "trimmed")
@@ -365,7 +356,7 @@ def transistor_figures(corner):
         "return_loss_tx_db": sparams.transmission_db(tx, "ANT", "ANT", F0),
         "return_loss_rx_db": sparams.transmission_db(rx, "ANT", "ANT", F0),
     }
-    figures["trim_losses_db"] = trim_losses(corner)
+    figures["trim_losses_db"] = rf.trim_losses(corner.folder)
     return kept, figures
 
 

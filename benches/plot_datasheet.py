@@ -11,8 +11,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wendle_meas import raw
-import rfcore
-from rf import TRIM_DRIVE
+from rf import trim_losses
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 POINT = re.compile(r"^at ([-\d.]+) dBm: out ([-\d.]+) dBm, largest pair ([\d.]+) V")
@@ -27,13 +26,10 @@ def run_folder(out, bench, corner):
 
 def trim_curves(out, plots, run):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    losses = {corner: trim_losses(run_folder(out, "rf", corner)) for corner in CORNERS}
     for axis, mode in zip(axes, ("tx", "rx")):
-        read = TRIM_DRIVE[mode][1].lower()
         for corner in CORNERS:
-            folder = run_folder(out, "rf", corner)
-            loss = [rfcore.loss_db(raw.read_raw(folder / f"trim_{mode}_{code}.raw")[f"v({read})"][0])
-                    for code in range(8)]
-            axis.plot(range(8), loss, marker="o", markersize=3, label=corner)
+            axis.plot(range(8), losses[corner][mode], marker="o", markersize=3, label=corner)
         axis.set_title("TRIM_TX in transmit" if mode == "tx" else "TRIM_RX in receive", fontsize=9)
         axis.set_xlabel("trim code")
         axis.grid(True, linewidth=0.3)

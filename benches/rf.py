@@ -28,15 +28,17 @@ def trim_search(corner):
     deck = rfcore.core_deck("rf trim search", corner, "\n".join(steps), vdd=rfcore.TRIM_VDD,
                             extra=rfcore.port_sources())
     rfcore.run_ngspice(corner.folder, "trim", deck)
-    kept = {}
-    for mode in MODES:
-        driven, read = TRIM_DRIVE[mode]
-        loss = []
-        for code in range(8):
-            data = raw.read_raw(corner.folder / f"trim_{mode}_{code}.raw")
-            loss.append(rfcore.loss_db(data[f"v({read.lower()})"][0]))
-        kept[mode] = min(range(8), key=lambda c: loss[c])
-    return kept
+    losses = trim_losses(corner.folder)
+    return {mode: min(range(8), key=lambda code: losses[mode][code]) for mode in MODES}
+
+
+def trim_losses(folder):
+    """Insertion loss of each trim code in both modes, from the trim search's runs in folder."""
+    losses = {}
+    for mode, (_, read) in TRIM_DRIVE.items():
+        losses[mode] = [rfcore.loss_db(raw.read_raw(Path(folder) / f"trim_{mode}_{code}.raw")
+                                       [f"v({read.lower()})"][0]) for code in range(8)]
+    return losses
 
 
 def measure(corner, tx_code, rx_code, tag):
