@@ -56,21 +56,41 @@ def simulate(bench, sources, folder):
     return run.stdout
 
 
+def parse_framed(bench, text, summary, parse_line):
+    """Match of the one summary line before the end mark; every other line goes to parse_line."""
+    lines = text.splitlines()
+    found = None
+    ended = False
+    for number, line in enumerate(lines, 1):
+        if ended:
+            raise BenchError(f"{bench} line {number} after the end mark: {line!r}")
+        if match := re.fullmatch(summary, line):
+            if found is not None:
+                raise BenchError(f"{bench} line {number} is a second summary")
+            found = match
+        elif line == f"{bench} end":
+            ended = True
+        else:
+            parse_line(number, line)
+
+    if not ended:
+        raise BenchError(f"{bench} stopped before its end mark ({len(lines)} lines)")
+    if found is None:
+        raise BenchError(f"{bench} printed no summary")
+    return found
+
+
 def parse_logic(text):
     """Failures of logic_tb, and the failing check lines.
 
     Every line must be a scenario, a check, the summary or the end mark, every scenario must
     appear once in order with at least one check, and the summary must agree with the lines.
     """
-    lines = text.splitlines()
     scenarios = []
     checks = {}
     failed = []
-    summary = None
-    ended = False
-    for number, line in enumerate(lines, 1):
-        if ended:
-            raise BenchError(f"logic_tb line {number} after the end mark: {line!r}")
+
+    def parse_line(number, line):
         if match := re.fullmatch(r"scenario (\w+)", line):
             scenarios.append(match[1])
             checks[match[1]] = 0
@@ -80,25 +100,16 @@ def parse_logic(text):
             checks[scenarios[-1]] += 1
             if line.startswith("FAIL"):
                 failed.append(line)
-        elif match := re.fullmatch(r"logic_tb checks (\d+) failures (\d+)", line):
-            if summary is not None:
-                raise BenchError(f"logic_tb line {number} is a second summary")
-            summary = (int(match[1]), int(match[2]))
-        elif line == "logic_tb end":
-            ended = True
         else:
             raise BenchError(f"logic_tb line {number} is not understood: {line!r}")
 
-    if not ended:
-        raise BenchError(f"logic_tb stopped before its end mark ({len(lines)} lines)")
-    if summary is None:
-        raise BenchError("logic_tb printed no summary")
+    summary = parse_framed("logic_tb", text, r"logic_tb checks (\d+) failures (\d+)", parse_line)
     if tuple(scenarios) != SCENARIOS:
         raise BenchError(f"logic_tb ran the scenarios {scenarios}, expected {list(SCENARIOS)}")
     empty = [name for name, count in checks.items() if count == 0]
     if empty:
         raise BenchError(f"logic_tb scenarios without a check: {empty}")
-    total, failures = summary
+    total, failures = int(summary[1]), int(summary[2])
     if total != sum(checks.values()) or failures != len(failed):
         raise BenchError(f"logic_tb summary of {total} checks and {failures} failures disagrees with "
                          f"{sum(checks.values())} check lines and {len(failed)} failures")
@@ -111,34 +122,21 @@ def parse_reset(text):
     An output with no sample (unread) counts as unknown. Each output must report exactly once,
     and the summary must agree with the output lines.
     """
-    lines = text.splitlines()
     status = {}
-    summary = None
-    ended = False
-    for number, line in enumerate(lines, 1):
-        if ended:
-            raise BenchError(f"reset_tb line {number} after the end mark: {line!r}")
-        if match := re.fullmatch(r"output (\w+) (known in [1-9]\d* samples|unknown in [1-9]\d* of \d+ samples, "
-                                 r"first [01xzXZ] at \d+(\.\d+)? ns|unread)", line):
-            name = match[1]
-            if name not in OUTPUTS:
-                raise BenchError(f"reset_tb line {number} names no output of tr_control: {line!r}")
-            if name in status:
-                raise BenchError(f"reset_tb reports {name} twice")
-            status[name] = (not match[2].startswith("known"), line)
-        elif match := re.fullmatch(r"reset_tb unknowns (\d+)", line):
-            if summary is not None:
-                raise BenchError(f"reset_tb line {number} is a second summary")
-            summary = int(match[1])
-        elif line == "reset_tb end":
-            ended = True
-        else:
-            raise BenchError(f"reset_tb line {number} is not understood: {line!r}")
 
-    if not ended:
-        raise BenchError(f"reset_tb stopped before its end mark ({len(lines)} lines)")
-    if summary is None:
-        raise BenchError("reset_tb printed no summary")
+    def parse_line(number, line):
+        match = re.fullmatch(r"output (\w+) (known in [1-9]\d* samples|unknown in [1-9]\d* of \d+ samples, "
+                             r"first [01xzXZ] at \d+(\.\d+)? ns|unread)", line)
+        if not match:
+            raise BenchError(f"reset_tb line {number} is not understood: {line!r}")
+        name = match[1]
+        if name not in OUTPUTS:
+            raise BenchError(f"reset_tb line {number} names no output of tr_control: {line!r}")
+        if name in status:
+            raise BenchError(f"reset_tb reports {name} twice")
+        status[name] = (not match[2].startswith("known"), line)
+
+    summary = int(parse_framed("reset_tb", text, r"reset_tb unknowns (\d+)", parse_line)[1])
     missing = [name for name in OUTPUTS if name not in status]
     if missing:
         raise BenchError(f"reset_tb reports nothing for {missing}")

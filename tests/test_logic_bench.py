@@ -139,3 +139,27 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(logic.BenchError, match="iverilog is missing"):
         logic.simulate("fatal_tb", [CASES / "fatal_tb.sv"], tmp_path)
+
+
+# framing shared by both testbenches
+
+@pytest.mark.parametrize("parse, name, summary", [
+    (logic.parse_logic, "logic_pass.log", "logic_tb checks 13 failures 0\n"),
+    (logic.parse_reset, "reset_pass.log", "reset_tb unknowns 0\n"),
+])
+def test_second_summary_fails(parse, name, summary):
+    text = case(name)
+    at = text.rindex(summary)
+    with pytest.raises(logic.BenchError, match="second summary"):
+        parse(text[:at] + summary + text[at:])
+
+
+@pytest.mark.parametrize("prefix, message", [("reset_tb end", "end mark"), ("reset_tb unknowns", "no summary")])
+def test_reset_missing_end_mark_or_summary_fails(prefix, message):
+    with pytest.raises(logic.BenchError, match=message):
+        logic.parse_reset(without(case("reset_pass.log"), prefix))
+
+
+def test_reset_line_after_end_fails():
+    with pytest.raises(logic.BenchError, match="after the end mark"):
+        logic.parse_reset(case("reset_pass.log") + "output ready unread\n")
