@@ -1,6 +1,5 @@
 """compression bench: trim, then single-tone transients TX to ANT in transmit from 0 to 24 dBm."""
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
@@ -60,8 +59,7 @@ def main():
     code = rf.trim_search(corner)["tx"]
     print_figure("trim_tx_code", code)
     jobs = [(p, rfcore.VPUMP_BENCH) for p in POWERS_DBM] + [(STRESS_DBM, VPUMP_STRESS)]
-    with ThreadPoolExecutor(2) as pool:
-        results = list(pool.map(lambda job: run_point(corner, code, *job), jobs))
+    results = [run_point(corner, code, *job) for job in jobs]
     pout = [r[0] for r in results[:len(POWERS_DBM)]]
     print_figure("drop_db", transient.compression(list(POWERS_DBM), pout, STRESS_DBM))
     p1db = transient.p1db(list(POWERS_DBM), pout)

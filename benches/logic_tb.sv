@@ -11,8 +11,8 @@ module logic_tb;
     localparam real     VREF_NOMINAL    = 1.2;
 
     localparam int START_CYCLES  = 16;
-    localparam int MAKE_CYCLES   = 10;
-    localparam int SETTLE_CYCLES = 24;
+    localparam int MAKE_CYCLES   = 6;
+    localparam int SETTLE_CYCLES = 10;
     localparam int LOSS_SAMPLES  = 16;
     localparam int LOCKOUT       = 64;
 
@@ -277,11 +277,11 @@ module logic_tb;
 
         check(falls == 1 && other_falls == 0
               && cycles(pin_at, fall_at) > 2 + MAKE_CYCLES && cycles(pin_at, fall_at) <= 3 + MAKE_CYCLES,
-              $sformatf("%s: %s switch off 10 cycles after the synchronised request, other switch held (Operation)",
+              $sformatf("%s: %s switch off MAKE_CYCLES after the synchronised request, other switch held (Operation)",
                         label, mode ? "TX" : "RX"),
               $sformatf("%s, other switch %0d falls", describe(pin_at, fall_at, falls), other_falls));
         check(ready_rises == 1 && exactly(fall_at, ready_rise_at, SETTLE_CYCLES),
-              $sformatf("%s: READY rises once, 24 cycles after the break (Operation)", label),
+              $sformatf("%s: READY rises once, SETTLE_CYCLES after the break (Operation)", label),
               describe(fall_at, ready_rise_at, ready_rises));
     endtask
 
@@ -299,7 +299,7 @@ module logic_tb;
                         label, mode ? "RX" : "TX"),
               describe(pin_at, rise_at, rises));
         check(rises == 1 && exactly(rise_at, fall_at, MAKE_CYCLES),
-              $sformatf("%s: make before break, old switch off exactly 10 cycles after the new one is on (Operation)",
+              $sformatf("%s: make before break, old switch off exactly MAKE_CYCLES after the new one is on (Operation)",
                         label),
               $sformatf("break %0.2f cycles after the make", cycles(rise_at, fall_at)));
     endtask
@@ -331,7 +331,7 @@ module logic_tb;
               $sformatf("%s, other switch %0d falls, flag at %0.2f cycles", describe(en_at, fall_at, falls),
                         other_falls, cycles(en_at, flag_rise_at)));
         check(ready_rises == 1 && exactly(fall_at, ready_rise_at, SETTLE_CYCLES),
-              $sformatf("%s: READY rises once, 24 cycles after the switch turns off (Operation)", label),
+              $sformatf("%s: READY rises once, SETTLE_CYCLES after the switch turns off (Operation)", label),
               describe(fall_at, ready_rise_at, ready_rises));
         check(stop_rises == 0 && pump_stop === 1'b0,
               $sformatf("%s: pump keeps running once regulated", label),
@@ -403,7 +403,8 @@ module logic_tb;
         $display("scenario change_make");
         clear_records();
         set_mode(1'b0, first_pin_at);
-        run_cycles(6);
+        // one cycle into MAKE, so that the pin back passes the synchroniser before the break
+        run_cycles(4);
         check(dut.control.phase == 2'd1 && tx_on === 1'b1 && rx_on === 1'b1,
               "change in make: both switches on in MAKE (Operation, change)",
               $sformatf("phase %0d, tx_on %b, rx_on %b", dut.control.phase, tx_on, rx_on));
@@ -464,7 +465,7 @@ module logic_tb;
         // EN dropped in MAKE and in SETTLE, then a fresh start
         $display("scenario en_drop");
         set_mode(1'b0, pin_at);
-        run_cycles(6);
+        run_cycles(3 + MAKE_CYCLES / 2);
         check(dut.control.phase == 2'd1, "EN drop in make: sequencer in MAKE before EN falls",
               $sformatf("phase %0d", dut.control.phase));
         to_pin_time();
@@ -508,7 +509,7 @@ module logic_tb;
               "change in start: only the RX switch turns off, after the flag and 16 cycles (Operation)",
               $sformatf("TX %0d falls, RX %0d falls at %0.2f cycles", tx_falls, rx_falls, cycles(en_at, rx_fall_at)));
         check(ready_rises == 1 && exactly(rx_fall_at, ready_rise_at, SETTLE_CYCLES),
-              "change in start: READY rises once, 24 cycles after the switch turns off (Operation)",
+              "change in start: READY rises once, SETTLE_CYCLES after the switch turns off (Operation)",
               describe(rx_fall_at, ready_rise_at, ready_rises));
         check_settled("change in start", 1'b0);
 

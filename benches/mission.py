@@ -14,6 +14,8 @@ import rfcore
 import wholechip
 from rfcore import F0
 
+# The radio controller raises FINISHED a few cycles after it disables the switch, and the run
+# stops there; STOP only bounds a run whose READY never comes.
 STOP = 16e-6
 BURST_DBM = 18.0
 IL_MAX_DB = 1.8
@@ -22,7 +24,9 @@ WINDOW_CYCLES = 40
 STALE_AFTER = 20e-9
 SETTLED_SUPPLIES = 0.2e-6
 DISABLE_GRACE = 3 * wholechip.CLOCK_PERIOD
-SIGNALS = ["tx", "ant", "rx", "ready", "en", "mode_tx", "reg_ok", "win_tx", "win_ant",
+# MODE_TX to READY, the radio's turnaround
+CHANGE_MAX = 2.5e-6
+SIGNALS = ["tx", "ant", "rx", "ready", "en", "mode_tx", "reg_ok", "win_tx", "win_ant", "finished",
            "xip.gtx", "xip.grx", "xip.vpump", "xip.ph1"]
 
 
@@ -31,7 +35,7 @@ def build(corner, codes):
     tone = f"sin(2*3.14159265358979*{F0}*time)"
     body = wholechip.includes(corner) + wholechip.supplies(corner.vdd, corner.vccd) + \
         wholechip.pins(corner, codes["tx"], codes["rx"]) + \
-        wholechip.logic(top="mission_top", inputs=["ready"], outputs=["d_en", "d_mode", "d_btx", "d_bant"]) + \
+        wholechip.logic(top="mission_top", inputs=["ready"], outputs=["d_en", "d_mode", "d_btx", "d_bant", "d_finished"]) + \
         wholechip.switch(corner) + [
         "* radio controller and RF bursts of the testbench",
         "adrive [d_en d_mode] [en_cell mode_cell] output_bridge",
@@ -40,7 +44,7 @@ def build(corner, codes):
         "* estimated input loads of sky130hd cells",
         "cen en 0 2f",
         "cmode mode_tx 0 2f",
-        "awindow [d_btx d_bant] [win_tx win_ant] window_bridge",
+        "awindow [d_btx d_bant d_finished] [win_tx win_ant finished] window_bridge",
         ".model window_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1n t_fall=1n",
         f"bpa pa 0 v = {emf} * {tone} * v(win_tx)",
         "rpa pa tx 50",
@@ -49,9 +53,9 @@ def build(corner, codes):
         "rlna rx 0 50",
         ".save " + " ".join(f"v({name})" for name in SIGNALS),
     ]
-    control = [f"option temp={corner.temp}", f"tran 0.1n {STOP} 0 1n",
+    control = [f"option temp={corner.temp}", "stop when v(finished) > 0.5", f"tran 0.1n {STOP} 0 1n",
                "write mission.raw " + " ".join(f"v({name})" for name in SIGNALS)]
-    return wholechip.deck(f"mission at {corner.name}", body, control)
+    return wholechip.deck(f"mission at {corner.name}", body, control, wholechip.MISSION_TRTOL)
 
 
 def edges(t, v, level, rising=True):
@@ -89,7 +93,7 @@ def window_figures(t, waves, window, driven, p_avail):
 
 def judge(t, waves, vdd, vccd):
     logic_level, drive_level = vccd / 2, vdd / 2
-    errors = {}
+    errors = {"unfinished": int(not np.any(waves["finished"] > 0.5))}
     t_en_rise = edges(t, waves["en"], logic_level)
     t_en_fall = edges(t, waves["en"], logic_level, rising=False)
     toggles = edges(t, waves["mode_tx"], logic_level) + edges(t, waves["mode_tx"], logic_level, rising=False)
@@ -150,6 +154,14 @@ def judge(t, waves, vdd, vccd):
     errors["short_ready"] = short
     if ready_rise:
         figures["first_ready_us"] = (ready_rise[0] - t_on) * 1e6
+    turnaround = []
+    # the pin's own rise with VCCD at power-up is no mode change
+    for change in sorted(time for time in toggles if t_on < time < t_off):
+        later = [rise for rise in ready_rise if rise > change]
+        turnaround.append(later[0] - change if later else np.inf)
+    errors["slow_change"] = sum(1 for time in turnaround if time > CHANGE_MAX)
+    if turnaround and np.all(np.isfinite(turnaround)):
+        figures["change_us"] = max(turnaround) * 1e6
     return errors, figures
 
 

@@ -3,7 +3,8 @@
 // Radio controller of the mission testbench. It powers up with EN low, enables in transmit,
 // opens an RF burst at each READY edge for one clock cycle, then changes to receive, back to
 // transmit, and disables. A READY that never comes is given up after a timeout, so the run
-// always ends.
+// always ends. FINISHED rises once the disabled switch has been watched for a few cycles, and
+// the deck stops there.
 
 module mission_stimulus (
     input  logic clk,
@@ -11,12 +12,14 @@ module mission_stimulus (
     output logic en,
     output logic mode_tx,
     output logic burst_tx,
-    output logic burst_ant
+    output logic burst_ant,
+    output logic finished
 );
 
-    localparam int POWER_CYCLES = 10;
+    localparam int POWER_CYCLES = 5;
     localparam int GAP_CYCLES   = 3;
     localparam int WAIT_CYCLES  = 150;
+    localparam int OFF_CYCLES   = 5;
 
     typedef enum logic [2:0] {POWER, TX_FIRST, RX, TX_BACK, OFF} step_t;
 
@@ -32,6 +35,7 @@ module mission_stimulus (
         armed   = 1'b0;
         waiting = 1'b0;
         count   = '0;
+        finished = 1'b0;
     end
 
     // the burst opens on the READY edge itself and closes on the next clock edge
@@ -48,7 +52,8 @@ module mission_stimulus (
                     waiting <= 1'b1;
                     count   <= '0;
                 end
-            OFF: ;
+            OFF:
+                if (count == OFF_CYCLES - 1) finished <= 1'b1;
             default:
                 if (waiting) begin
                     // arm only once READY has been seen low, so the old mode's READY,

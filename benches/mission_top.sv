@@ -17,7 +17,8 @@ module mission_top (
     output logic en_drive,
     output logic mode_drive,
     output logic burst_tx,
-    output logic burst_ant
+    output logic burst_ant,
+    output logic finished
 );
 
     tr_control control (
@@ -25,7 +26,8 @@ module mission_top (
     );
 
     mission_stimulus stimulus (
-        .clk, .ready(ready_pin), .en(en_drive), .mode_tx(mode_drive), .burst_tx, .burst_ant
+        .clk, .ready(ready_pin), .en(en_drive), .mode_tx(mode_drive), .burst_tx, .burst_ant,
+        .finished
     );
 
 endmodule

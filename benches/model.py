@@ -4,7 +4,6 @@ import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -371,13 +370,10 @@ def main():
     folder = corner.folder
     (folder / SUMMARY).unlink(missing_ok=True)
 
-    # the pump transient runs beside everything else, two simulations at most
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        pump = pool.submit(measure_pump, corner)
-        blocks = model_parameters(measure_blocks(corner, "corner", corner.vdd, corner.temp))
-        trim_blocks = model_parameters(measure_blocks(corner, "trim", rfcore.TRIM_VDD, rfcore.TRIM_TEMP))
-        kept, transistor = transistor_figures(corner)
-        vpump_final, tau, fit_rms = pump.result()
+    blocks = model_parameters(measure_blocks(corner, "corner", corner.vdd, corner.temp))
+    trim_blocks = model_parameters(measure_blocks(corner, "trim", rfcore.TRIM_VDD, rfcore.TRIM_TEMP))
+    kept, transistor = transistor_figures(corner)
+    vpump_final, tau, fit_rms = measure_pump(corner)
 
     # the model at the corner and at the trim conditions
     write_parameters(folder / "model_corner", blocks)

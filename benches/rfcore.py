@@ -1,6 +1,7 @@
 """Deck pieces shared by the benches that drive rf_core and its gate drivers."""
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -132,7 +133,11 @@ def run_ngspice(folder, name, deck):
     """Runs one deck in the bench folder; any ngspice error fails the bench."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: ngspice took {cpu:.1f} s of CPU")
     (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
     bad, reversals = [], []
     for line in (result.stdout + result.stderr).splitlines():

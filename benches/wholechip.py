@@ -1,7 +1,9 @@
 """Deck pieces for the whole tr_switch with tr_control in d_cosim."""
+import os
 import shutil
 from pathlib import Path
 
+import rfcore
 from rfcore import ROOT, code_bits
 
 CLOCK_PERIOD = 100e-9
@@ -95,14 +97,36 @@ def switch(corner, tx="tx", ant="ant", rx="rx"):
 
 # ngspice lowers the truncation-error tolerance TRTOL from SPICE's 7 to 1 whenever a deck holds an
 # XSPICE A device (its xtrtol default), which took 2.7 times the time points of the same circuit
-# without the bridges. At 7 the trapezoidal rule rang on a floating NAND stack node of the clock
-# driver (a false 5.9 V), and the mission's burst loss read 0.4 dB high. The start-up decks, which
-# carry no RF signal, run at 3, where start-up at tt and ss_cold gave the figures of 1 (design
-# notes, CI time); the mission keeps ngspice's 1 for its 2.45 GHz bursts.
-START_UP_TRUNCATION = "option xtrtol=3"
+# without the bridges. Each whole-circuit deck states its own TRTOL, and a relaxed one is kept only
+# where a run at 1 showed none of its figures more favourable by more than the stated tolerance
+# (design notes, CI time). WENDLE_XTRTOL overrides every deck's value for those reference runs.
+START_UP_TRTOL = 3
+MISSION_TRTOL = 1
 
 
-def deck(title, body, control, truncation=None):
-    options = [truncation] if truncation else []
+def deck(title, body, control, xtrtol=None):
+    xtrtol = os.environ.get("WENDLE_XTRTOL", xtrtol)
+    options = [f"option xtrtol={float(xtrtol):g}"] if xtrtol is not None else []
     return "\n".join([f"* {title}", *body, ".control", "set num_threads=1", "set filetype=ascii",
                       *options, *control, ".endc", ".end", ""])
+
+
+def quiet_body(corner, codes, vdd_ramp=(0.0, RAMP), vccd_ramp=(0.0, RAMP), en_at=1e-6, vref_at=0.2e-6):
+    """The whole switch with its RF ports terminated and no signal, enabled in receive at en_at."""
+    return includes(corner) + supplies(corner.vdd, corner.vccd, vdd_ramp, vccd_ramp) + \
+        pins(corner, codes["tx"], codes["rx"], vref_at=vref_at) + logic() + switch(corner) + [
+        f"ven en_s 0 pwl(0 0 {en_at} 0 {en_at + 1e-9} {corner.vccd})",
+        "ren en_s en 1k",
+        "vmode mode_s 0 dc 0",
+        "rmode mode_s mode_tx 1k",
+        "* estimated input loads of sky130hd cells",
+        "cen en 0 2f",
+        "cmode mode_tx 0 2f",
+        "rtx tx 0 50", "rant ant 0 50", "rrx rx 0 50",
+    ]
+
+
+def listing(corner, codes):
+    """ngspice's expanded listing of the whole switch, for its device pairs and junctions."""
+    text = deck("whole switch listing", quiet_body(corner, codes), ["listing e", "tran 1n 2n"])
+    return rfcore.run_ngspice(corner.folder, "listing", text)

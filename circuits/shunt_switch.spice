@@ -12,15 +12,16 @@ xrb BODY VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
 xrw VDD WELL VSS sky130_fd_pr__res_xhigh_po w=0.69 l=12.7
 
 * drain and source islands
-* R_D 10 k into 30 pF settles in 5 tau within the 24-cycle READY wait
+* R_D 4 k into the 30 pF of Cin and Cser: 5 tau in 0.8 us at ss_cold, inside the 10-cycle READY
+* wait, for 0.05 dB of loss. R_S 1 k costs nothing because Cs holds the source at AC ground.
 * res_high_po is linear, where a short res_xhigh_po collapses above about 15 V and gave false operating points
-xrd BIAS D VSS sky130_fd_pr__res_high_po w=0.69 l=20.1
-xrs BIAS S VSS sky130_fd_pr__res_high_po w=0.69 l=3.13
+xrd BIAS D VSS sky130_fd_pr__res_high_po w=0.69 l=7.37
+xrs BIAS S VSS sky130_fd_pr__res_high_po w=0.69 l=1.01
 
 * bootstrap
 * 60 fF from drain lifts the gate with the drain swing of the off switch
 xcdg D G sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-* 0.12 pF from drain to body; the p-well junction and the deep n-well otherwise hold the body
+* 65 fF from drain to body; the p-well junction and the deep n-well otherwise hold the body
 * to 0.38 of the drain swing, and the off switch's drain-body pair passes 5.5 V at ff_hot
 xcdb D BODY sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 

@@ -36,14 +36,8 @@ queue() {
     run "$@" &
 }
 
-# compression
-# The bench runs two ngspice processes itself, so it takes both slots.
 for crossing in "${crossings[@]}"; do
-    run "$crossing" compression compression || failed=1
-done
-
-# single-process benches
-for crossing in "${crossings[@]}"; do
+    queue "$crossing" compression compression
     queue "$crossing" switch_op switch_op
     queue "$crossing" rf rf
     queue "$crossing" pump pump_vref1176 --at vref=1.176

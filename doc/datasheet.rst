@@ -161,7 +161,7 @@ Start-up
 EN is released into the sequencer through two flip-flops. The pump then transfers charge on every
 CLK edge until the comparator's first high decision. tr_control sets its regulated flag on the
 first high REG_OK that follows a low one, and needs the flag and at least 16 cycles since the
-release before it turns the unused port's switch off. READY rises 24 cycles later. At tt the gate
+release before it turns the unused port's switch off. READY rises 10 cycles later. At tt the gate
 of the on switch is within 2 % of its final level 2.06 us after EN (row gate_settling in the
 results below, 1.37 to 3.82 us over the corners). In the mission runs of ``.ci/run, fresh clone
 of 792ba8a, 2026-12-24`` READY rose 5.0 us after EN at tt, 6.1 us at ss_cold, 6.2 us at ss_hot
@@ -171,13 +171,17 @@ Mode change
 ~~~~~~~~~~~
 
 A MODE_TX change drops READY at once, because READY is gated by the pin itself. The change reaches
-the sequencer two to three cycles later through its synchroniser. The switch that must turn on
-does so at once, the other turns off 10 cycles later, once the new switch's drain and source have
-discharged, and READY rises 24 cycles after that, when the off switch's drain and source have
-reached VDD. A change therefore takes 36 to 37 cycles (3.6 to 3.7 us at 10 MHz) from MODE_TX to
-READY. A second change before READY restarts the sequence from the new request, and the switches
-are never commanded off together on the way. The mission bench starts every RF burst at the READY
-edge to show that both counts are long enough at every corner.
+the sequencer two to three cycles later through its synchroniser. The switch that must turn on does
+so at once, the other turns off 6 cycles later, once the new switch's drain and source have
+discharged, and READY rises 10 cycles after that, when the off switch's drain and source have
+reached VDD. A change therefore takes 18 to 19 cycles (1.8 to 1.9 us at 10 MHz) from MODE_TX to
+READY. A second change before READY restarts the sequence from the new request, and the switches are
+never commanded off together on the way. Both counts are five time constants of the slowest bias
+island at ss_cold with some margin: the joined drain and source islands of the new on switch reach
+0.7 % of VDD 0.51 us after the make (R_D 4 k and R_S 1 k in parallel into 90 pF), and the off
+switch's drain island 0.79 us after the break (R_D into the 30 pF of Cin and Cser). The mission
+bench starts every RF burst at the READY edge to show that both counts are long enough at every
+corner.
 
 Results
 -------
@@ -566,6 +570,14 @@ Hazards of use
    * - Comparator stuck high in regulation
      - No transfer is made, VPUMP droops with its load, and the flag stays set.
      - The gate level falls slowly and insertion loss rises. Only an external monitor can see it.
+   * - VDD steps up while the pump regulates
+     - The reservoir returns to VDD, so VPUMP follows the step at once. The comparator then reads
+       high and the pump stops, but only the divider's 1 uA bleeds VPUMP back, about 29 mV/us.
+       A 0.1 V step lifts the gates for about 3.5 us, and a 0.3 V step at the top of the window
+       takes VPUMP to about 5.55 V for about 10 us, with the on switch's gate to drain near 5.7 V
+       during an 18 dBm burst. READY stays high throughout.
+     - Keep VDD steps up under 0.05 V while READY is high, or end the burst and wait 10 us after
+       a larger step. A VDD step down is pumped back within a few cycles and needs nothing.
 
 Behavioural model
 -----------------

@@ -300,6 +300,48 @@ file" for the compiled tr_control, so EN never rose in the mission and the power
 counted four errors each. ngspice lowercases the text of a .model line, quotes included. The
 benches now copy the compiled logic into each run folder and name it there.
 
+Mode change
+-----------
+The first sequencer broke the old switch 10 cycles after the make and raised READY 24 cycles
+later, five time constants of R_D 10 k into the 30 pF of Cin and Cser, so a change took 3.6 to
+3.7 us from MODE_TX to READY. Lowering R_D alone did not buy much. A step of the control inputs
+of rf_core and two gate drivers at ss_cold (schematic switch) brought the new on switch's
+joined islands within 0.7 % of 0 V 1.02 us after the make with R_D at 4 k, against 1.19 us at
+10 k, and the off switch's drain within 0.7 % of VDD 1.20 us after the break. The bias inverter
+of gate_driver (4 um and 8 um thick-oxide devices) saturated at about 0.6 mA while it moved the
+90 pF of both islands, so it and not R_D set the time. It is now 16 um and 32 um, R_D is 4 k and
+R_S is 1 k (Cs holds the source at AC ground, so R_S costs no loss).
+
+.. list-table:: Island settling after a control step, to 0.7 % of the swing (five time constants)
+   :header-rows: 1
+
+   * - Corner
+     - joined islands after the make
+     - drain after the break
+     - source after the break
+   * - ss_cold
+     - 0.51 us
+     - 0.79 us
+     - 0.51 us
+   * - ss_hot
+     - 0.45 us
+     - 0.69 us
+     - 0.46 us
+   * - tt
+     - 0.43 us
+     - 0.66 us
+     - 0.44 us
+   * - ff_hot
+     - 0.35 us
+     - 0.53 us
+     - 0.36 us
+
+The break now comes 6 cycles after the make and READY 10 cycles after the break, so a change takes
+18 to 19 cycles. The missions at four corners read 1.9 us from MODE_TX to READY, each with its
+18 dBm burst from the READY edge inside the loss and isolation limits (figures in the README's
+run). The islands' step was run with a short deck on the kit's corner models outside CI, with the
+control inputs driven from 1 k, so the real level shifters add a few nanoseconds.
+
 READY on a short MODE_TX pulse
 ------------------------------
 The logic bench pulsed MODE_TX low for 99 ns in transmit, across one clock edge, and READY rose
@@ -317,10 +359,10 @@ behavioural model of the whole switch, clocks it at 10 MHz and changes its pins 
 rising edge. It powers up with EN low and expects both switches on, the pump stopped and VPUMP
 at VDD. After EN in transmit it expects every edge to pump until the first high decision, the
 flag within 64 cycles, the unused switch off once the flag and 16 cycles are there, and READY
-exactly 24 cycles later. Over 200 regulating cycles REG_OK must drop for single decisions 10 to
+exactly 10 cycles later. Over 200 regulating cycles REG_OK must drop for single decisions 10 to
 40 apart with nothing else moving. Mode changes are made in DONE (both ways), MAKE, SETTLE and
 START, and each must drop READY within a gate delay of the pin, turn the new switch on 2 to 3
-cycles after the pin and the old one off exactly 10 cycles later, and raise READY 24 cycles after
+cycles after the pin and the old one off exactly 6 cycles later, and raise READY 10 cycles after
 that. MODE_TX is also pulsed across one edge and within one cycle, and EN is dropped in MAKE and
 in SETTLE. A comparator forced low must clear the flag and drop READY with the mode held, and
 VREF at 0 V must leave the flag unset, both switches on and the pump stopped 64 cycles after the

@@ -2,12 +2,14 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases by hand. A second reading of the architecture against the specification added the three
-cases S1 to S3. The first whole circuit was then reviewed from its netlists, decks, logs and
-waveforms (V1 to V9), and the architecture as changed after it was reviewed once more (W1 to W5). Each case
-below is covered by a bench, a row of a configuration in ``signoff/`` or its included limits, a
-record outside CI, or is listed in ``signoff/pending`` where the part that would cover it is not
-built yet.
+concrete cases by hand. A second reading of the architecture against the specification added the
+three cases S1 to S3. The first whole circuit was then reviewed from its netlists, decks, logs and
+waveforms (V1 to V9), and the architecture as changed after it was reviewed once more (W1 to W5).
+The IP as built by the end of the architecture's third delivery step was reviewed from its runs (X1
+to X7), and the delivery steps after it by reading and hand calculation (Y1 to Y10). Each case below
+is covered by a bench, a row of a configuration in ``signoff/`` or its included limits, a record
+outside CI, or a later delivery step that is named, or is listed in ``signoff/pending`` where the
+part that would cover it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,9 @@ built yet.
      - READY came 2 cycles after the break while the bias islands settle with tau 0.6 to
        1.4 us, so the new off switch could conduct at 17 to 22 dBm.
      - serious
-     - R_D 10 k and R_S 2 k; break 10 cycles after the make, READY 24 cycles after the break.
+     - Break after the make and READY after the break at five time constants of the slowest
+       island at ss_cold. First R_D 10 k, R_S 2 k, 10 and 24 cycles; now R_D 4 k, R_S 1 k and a
+       bias inverter that no longer limits them, 6 and 10 cycles (design notes, Mode change).
      - ``mission`` bench: an 18 dBm burst opens at each READY edge and ``mission.errors``
        counts loss and isolation in that window (rows function_typical, function)
    * - R3
@@ -62,7 +66,7 @@ built yet.
        the start state stops the pump after 64 cycles without the flag. No clamp fits between
        5.15 V and 5.5 V, so a stuck comparator stays a hazard of use, stated in the datasheet's
        hazards of use.
-     - ``startup.powerup_errors`` (row power_up) brings VREF up after EN in both supply orders
+     - ``powerup.errors`` (row power_up) brings VREF up after EN in both supply orders
        and at a 10 us ramp; the planted comparator fault (inputs swapped) is caught by row
        regulation_window_low on the pump bench; ``logic.failures`` (row logic_bench) holds the
        sequencer's answer to a stuck-low comparator and to VREF at 0 V
@@ -104,8 +108,9 @@ built yet.
        parasitic NPN and thyristor that the ngspice model lacks.
      - serious (held)
      - The doubler's p-wells are tied to VSS, their deep n-well to VDD.
-     - row well_junction_forward: ``startup.well_forward_v`` holds every diode and MOS junction
-       of the whole circuit to 0.3 V forward
+     - rows well_junction_forward and well_junction_forward_powerup: ``startup.well_forward_v``
+       and ``powerup.well_forward_v`` hold every diode and MOS junction of the whole circuit to
+       0.3 V forward
    * - V1
      - terminal_voltage was met only with the p-well to deep n-well diode left out; with it the
        first circuit read 5.60 V at tt (on trim bit) and 5.59 V at ff_hot (off switch).
@@ -135,8 +140,9 @@ built yet.
      - serious
      - The reservoir returns to VDD. Two more junctions found on the way (the clock driver's
        delay stages and NOR stack nodes) were mended; three attempts are in the design notes.
-     - ``startup.well_forward_v`` (row well_junction_forward) at the 0.1 us and the 10 us
-       ramp, listed in ``signoff/pending`` while it is over 0.3 V
+     - ``startup.well_forward_v`` and ``powerup.well_forward_v`` (rows well_junction_forward
+       and well_junction_forward_powerup) at the 0.1 us and the 10 us ramp, listed in
+       ``signoff/pending`` while they are over 0.3 V
    * - V5
      - settle_us was taken on VPUMP, not on the gate behind R_G.
      - lesser
@@ -185,7 +191,7 @@ built yet.
      - An n-well selector cannot bring the ramp's forward bias under 0.3 V.
      - serious
      - The reservoir returns to VDD.
-     - ``pump.well_forward_ramp_v`` and ``startup.well_forward_slow_v``
+     - ``pump.well_forward_ramp_v`` and ``powerup.well_forward_slow_v``
    * - W4
      - The window's low end of 4.85 V was under the threshold less offset and dip.
      - lesser
@@ -198,3 +204,108 @@ built yet.
      - On an extracted block the diodes leave out Magic's 120 aF/um2 of area capacitance.
      - ``well_junction`` with ``switch_cmagic`` and ``bank_cmagic``, set by the benches from
        the netlist; the design notes
+   * - X1
+     - The kit's MIM model has no bottom-plate capacitance, so Cin's metal3 plate (about 0.14 pF)
+       is missing from the drain island and Cser's (about 0.07 pF) from ANT.
+     - serious
+     - Estimated bottom-plate loads in rf_core, Cin halved and the trim centred again.
+     - delivery step 5 (isolation of 25 dB), with the rf rows and kept codes at four corners
+   * - X2
+     - With the reservoir on VDD a 0.3 V VDD step up at the top of the window lifts VPUMP to
+       about 5.55 V, bled at 29 mV/us, and no bench steps the supply.
+     - serious
+     - Stated as a hazard of use in the datasheet now; a discharge path to VDD opened by high
+       decisions and VDD-step runs on the pump bench in delivery step 6.
+     - the datasheet's hazards of use; delivery step 6 (the pump loop through supply steps)
+   * - X3
+     - The missions started 13.5 minutes into the sign-off run behind the start-up runs, and
+       each start-up run held four cores while sign-off counted one.
+     - serious
+     - The locked rows are listed longest run first, the power-ups have their own bench, every
+       bench runs one ngspice process at a time, the mode change is faster and every
+       whole-circuit run stops once its figures are measured.
+     - the fresh-clone ``.ci/run`` against a run of the earlier main on the same machine, with
+       each bench's CPU (design notes, CI time)
+   * - X4
+     - ``compression.p1db_dbm`` prints the top of its sweep, so the stretch row is met by a
+       floor, and the safe input is not known.
+     - serious
+     - Sweep on to 1 dB of compression or 30 dBm and print the safe input.
+     - delivery step 5
+   * - X5
+     - shunt_switch's drain-to-body comment read 0.12 pF for a 5.5 um MIM.
+     - lesser
+     - The comment gives 65 fF.
+     - ``circuits/shunt_switch.spice``
+   * - X6
+     - The four sign-off corners do not hold every rf figure's worst case.
+     - lesser
+     - The rf bench at every combination of the ends of the ranges, as a recorded make target.
+     - delivery step 5
+   * - X7
+     - The same holds for the pump loop's ripple and window, and for the kept trim codes.
+     - lesser
+     - The pump bench at every combination of the ends of the ranges; the kept codes from the
+       rf sweep.
+     - delivery steps 5 and 6
+   * - Y1
+     - The time-step and ordering levers cannot bring the runs to the 12,000 s of CPU first
+       budgeted on the slower machine, and later steps add runs with no budget line.
+     - serious
+     - The CI time is compared as a ratio on one machine, and each step states its CPU before
+       it lands.
+     - the per-bench CPU table in the design notes (CI time)
+   * - Y2
+     - A relaxed time step cannot be tested at tt and ss_cold alone, and the mission's bursts
+       open at READY edges that no source can place in advance.
+     - serious
+     - A relaxed TRTOL is kept only where a TRTOL 1 run shows no figure more favourable by more
+       than a stated tolerance, at each figure's worst corner and on the samples.
+     - the reference comparisons in the design notes (CI time), each with its command
+   * - Y3
+     - A switch wide enough for 25 dB plus Cin's plate uses all that C2 and one trim step give
+       back, inside a port side whose loss optimum is near 1.0 pF.
+     - serious
+     - One port-side budget, Cin halved, the least width that gives 25 dB, bootstrap
+       capacitors scaled with the width.
+     - delivery step 5
+   * - Y4
+     - A reservoir split between VDD and VSS cannot hold the window through a step and keep
+       the power-up junctions, and the pump bench's gate load returns to the wrong rail.
+     - serious
+     - A discharge path to VDD opened only by high decisions while the flag is set; the step
+       runs load VPUMP as the whole circuit does.
+     - delivery step 6
+   * - Y5
+     - At 5.8 GHz the present trim bank alone nearly fills the port side's optimum, and moving
+       the variant's mission out of CI would break the whole-circuit rule.
+     - serious
+     - Its own trim bank, Cin and width in a 0.43 pF budget; its start-up and mission in CI.
+     - delivery step 7
+   * - Y6
+     - The locked power_up row reads ``powerup.errors``, which no bench printed.
+     - lesser
+     - The power-ups have their own bench.
+     - ``powerup.errors`` (row power_up) at every corner
+   * - Y7
+     - Two wider gates add about 1.6 pF to what the pump charges at start.
+     - lesser
+     - Settling target of 4.0 us with the wider switch.
+     - delivery step 5, row gate_settling
+   * - Y8
+     - The planted shunt_switch faults patch lines that later steps change.
+     - lesser
+     - The narrow-switch patch was made again on the new R_D and R_S lines and is still
+       caught.
+     - ``tests/faults/narrow_switch.patch`` (row insertion_loss_tx) in every sign-off run
+   * - Y9
+     - Extraction is capacitance only, so strap resistance is not simulated.
+     - lesser
+     - A hand estimate of the strap resistance in rf_core.
+     - delivery step 5
+   * - Y10
+     - The loss target was credited to the bottom plates, and the width trial ran at ss_hot
+       while ss_cold is the worst loss corner.
+     - lesser
+     - The gain is the width's; the trial runs at ss_cold too.
+     - delivery step 5

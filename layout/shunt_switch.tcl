@@ -6,8 +6,8 @@ set fet_l 0.5
 set fet_nf 40
 set feed_w 0.69
 set feed_l 12.7
-set rd_l 20.1
-set rs_l 3.13
+set rd_l 7.37
+set rs_l 1.01
 set cdg_side 5.3
 set cdb_side 5.5
 

@@ -2,9 +2,9 @@
 
 // Sequencer of the T/R switch. EN starts the charge pump and holds both shunt switches on
 // until the comparator's REG_OK has produced a regulated flag and 16 cycles have passed; then
-// the switch of the unused port is turned off and READY follows 24 cycles later. Every mode
-// change is make-before-break (the new on switch at once, the old one off 10 cycles later,
-// READY 24 cycles after that), so the switches are never commanded off together.
+// the switch of the unused port is turned off and READY follows 10 cycles later. Every mode
+// change is make-before-break (the new on switch at once, the old one off 6 cycles later,
+// READY 10 cycles after that), so the switches are never commanded off together.
 
 module tr_control (
     input  logic clk,
@@ -23,8 +23,8 @@ module tr_control (
     localparam logic [1:0] DONE   = 2'd3;
 
     localparam int START_CYCLES  = 16;
-    localparam int MAKE_CYCLES   = 10;
-    localparam int SETTLE_CYCLES = 24;
+    localparam int MAKE_CYCLES   = 6;
+    localparam int SETTLE_CYCLES = 10;
     localparam int LOSS_SAMPLES  = 16;
 
     // Reset release

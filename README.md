@@ -115,12 +115,12 @@ trim_bank (right).
 
 | Block | File | Contents |
 |---|---|---|
-| shunt_switch | `circuits/shunt_switch.spice`, `layout/shunt_switch.tcl` | nfet_g5v0d10v5 W 400 um (40 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 10 k, R_S 2 k; 60 fF drain-gate and 65 fF drain-body bootstrap; body and deep n-well are ports |
+| shunt_switch | `circuits/shunt_switch.spice`, `layout/shunt_switch.tcl` | nfet_g5v0d10v5 W 400 um (40 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 4 k, R_S 1 k; 60 fF drain-gate and 65 fF drain-body bootstrap; body and deep n-well are ports |
 | trim_bank | `circuits/trim_bank.spice`, `layout/trim_bank.tcl` | one unit (C_a, 40 um NMOS, C_b, 0.15 pF drain-body bootstrap, its feeds) placed 1, 2 and 4 times; bodies and deep n-wells are ports |
 | well_junction | `circuits/well_junction.spice` | the kit's p-well to deep n-well and deep n-well to substrate diodes of one drawn well, series rs left out |
 | inductor | `circuits/inductor.spice` | 3.80 nH with the series loss of Q = 15 at 2.45 GHz (lumped model, the kit has none) |
 | rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well |
-| gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter for drain and source bias |
+| gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter (16 um and 32 um) for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
 | charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
 | clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
@@ -185,7 +185,7 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `rtl/` | tr_control and its build script for d_cosim |
 | `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
 | `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `mission`, `model`, `logic` (with its Icarus testbenches), and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
