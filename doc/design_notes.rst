@@ -99,8 +99,9 @@ compared with a half-count margin.
 
 Power-up junctions
 ------------------
-Every junction of the whole circuit is held to 0.3 V forward (row well_junction_forward), at the
-0.1 us supply ramp and at a 10 us ramp. Three attempts are recorded:
+Every junction of the whole circuit is held to 0.3 V forward, in the start-up run (row
+well_junction_forward) and in the power-ups with EN low at the 0.1 us supply ramp and at a 10 us
+ramp (row well_junction_forward_powerup). Three attempts are recorded:
 
 1. The reservoir returned to VDD instead of VSS, so VPUMP follows the ramp through it. In the
    pump's own bench the forward bias during the ramp fell from 0.96 V to 0.37 V at tt. What is
@@ -120,8 +121,9 @@ Every junction of the whole circuit is held to 0.3 V forward (row well_junction_
    None of them carries a steady current, but each needs its own holding capacitor or a slower
    edge, so the row stays listed in ``signoff/pending`` with the sign-off run's figure. With the
    start-up decks at a truncation tolerance of 3 (CI time, below) the stack node of the
-   comparator latch's NOR reads 0.55 V at ss_cold in the start-up run, and the four corners 0.45
-   to 0.55 V.
+   comparator latch's NOR reads 0.52 V at ss_cold in the start-up run (0.45 to 0.52 V over the
+   four corners, after the mode-change and start-time changes), and the power-ups 0.39 to
+   0.53 V, each run now in a row of its own.
 
 The drawn core
 --------------
@@ -157,13 +159,10 @@ which is set by the fly capacitors and the supply, not by matching.
 
 CI time
 -------
-A whole-circuit transient cost 80 to 100 s of CPU for each simulated microsecond on this machine
-when the cores are shared, against the 44 s first estimated, and a fresh clone took 85 minutes and
-535 CPU minutes on 8 cores (0d0a6b0). The runs had already been shortened where a figure allowed
-it: start-up to 9 us, a mismatch sample to 4 us with EN right after VREF, the fast power-ups to
-2 us, the pump bench to 7 us at a 0.5 ns step, and the comparator fault aimed at rows without
-samples. About 190 us of whole-circuit transient remain (start-up and both fast power-ups at four
-corners, the 10 us ramp at four corners, eight samples, and the 16 us mission at four corners).
+The earlier fresh-clone runs took 72 to 85 minutes on a slower machine (be30d1e, 0d0a6b0 and
+792ba8a, the last with 28,324 s of single-threaded runs). The same work takes about half as long
+on the machine of the runs below (8 cores, AMD EPYC), so every CI-time figure here is a ratio
+against a run of the earlier main on that one machine.
 
 Where the time goes, read from ngspice's ``rusage`` on the first 2 us of the start-up deck at tt
 with the extracted core: 4,000 accepted time points a microsecond, most of them in the 15 ns after
@@ -196,34 +195,203 @@ TRTOL was tried at three values on the whole circuit:
   burst loss against 1.42 dB, with no error, in 1,687 s of CPU against 2,311 s.
 - 1: ngspice's own value with the bridges.
 
-So the start-up bench's decks (the start-up run, its mismatch samples and the three power-ups,
-which carry no RF signal) run at ``xtrtol=3`` and the mission keeps 1 for its 2.45 GHz bursts. In
-the fresh-clone run of be30d1e (2026-12-24) the eight samples' largest pair read 5.245 V against
-5.311 V at 1, both under the 5.5 V row; every other start-up figure is in the README's table. That
-run took 72 minutes on 8 cores against 85; for its first 16 minutes it shared the machine with
-one more mission run, and its last 25 minutes ran only the four missions, the longest more than
-40 minutes of CPU. The mission is the longest run (2,311 s of CPU at tt, near 40 minutes of wall
-time when it shares the machine), so the fresh-clone run cannot come under 30 minutes with it as
-it is; its bench keeps 90 minutes and the start-up bench 60. What would bring it down is a
-tighter tolerance in the bursts only, short against the run's length, which one ngspice transient
-cannot give, or a mission that starts from a regulated VPUMP, which would no longer test the
-start-up it now includes.
+Reference runs at TRTOL 1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+A whole-circuit deck keeps a TRTOL above 1 only where a run of the same bench at TRTOL 1 shows
+none of its figures more favourable than the reference by more than a stated tolerance, one-sided,
+at each figure's worst corner and on the start-up samples. The tolerances are 10 mV for a
+terminal pair or a junction, 0.02 points of ripple, 10 ns of settling, 0.001 dB of loss step,
+1 uA of supply current, and 0.05 dB of burst loss or isolation in the mission. Each run was made
+on 5b62772's circuits with ``WENDLE_XTRTOL=N signoff sim signoff/tr_switch.toml BENCH --corner C
+--samples 0`` (and ``--corner tt --samples 8 -j 3`` for the samples), which sets every deck of
+the bench to that TRTOL. Figures at TRTOL 1 first, then at 3:
 
-The run folders of that fresh-clone run give the whole budget. The tr_switch configuration's
-spec group took 4,031 s of wall time, and its single-threaded runs added up to 26,483 s: startup
-11,160 s (four corners and eight samples), mission 9,640 s, pump 3,744 s (eight nominal runs and
-sixteen samples), compression 1,880 s and rf 59 s. Spread perfectly over 8 cores that is 55
-minutes, before the faults and the two drawn blocks' configurations, so no ordering of the runs
-can bring the fresh clone under 30 minutes. In that run sign-off started the runs in the order
-of the rows that use them, so the four missions waited 26 minutes behind the start-up runs and
-their samples, and their own 40 minutes then set the end of the run.
+.. list-table::
+   :header-rows: 1
 
-The fresh-clone run of 792ba8a (2026-12-24), with the model, logic and flow benches added, took
-78 minutes (4,653 s) on 8 cores, of which the tr_switch spec group took 4,229 s and its faults
-334 s. Its runs added up to 28,324 s: mission 10,934 s, startup 10,571 s, pump 4,154 s,
-compression 1,857 s, model 561 s (four corners), flow 181 s, rf 65 s and logic 1 s. The new
-benches cost 12 minutes of CPU, and the missions, which started 24 minutes into the run, still
-set its end at about 45 minutes of wall time each.
+   * - Run
+     - Figure
+     - TRTOL 1
+     - TRTOL 3
+     - Verdict
+   * - startup, ff_hot
+     - ripple_pct
+     - 1.750
+     - 1.748
+     - within 0.02
+   * - startup, ss_hot and ff_hot
+     - vmax_v
+     - 5.144, 5.216 V
+     - 5.144, 5.217 V
+     - held
+   * - startup, ss_hot
+     - settle_us
+     - 3.816
+     - 3.816
+     - held
+   * - startup, ss_cold
+     - well_forward_v
+     - 0.509 V
+     - 0.519 V
+     - held (3 is higher)
+   * - startup, eight samples at tt
+     - vmax_v
+     - 5.146 to 5.205 V
+     - the same within 0.2 mV
+     - held
+   * - startup, tt, ss_cold, ss_hot, ff_hot
+     - il_step_db, idd_ua
+     - 0.00013 to 0.00047 dB; 27.0 to 34.8 uA
+     - within 0.00003 dB; 0.2 to 0.3 uA higher
+     - held
+   * - powerup, ss_cold
+     - well_forward_fast_v, well_forward_slow_v
+     - 0.529, 0.417 V
+     - 0.529, 0.420 V
+     - held
+   * - mission, four corners
+     - burst loss
+     - 1.465 to 1.509 dB
+     - 1.579 to 1.655 dB
+     - held (3 is higher)
+   * - mission, four corners
+     - burst isolation
+     - 22.01 to 25.25 dB
+     - 0.26 to 0.28 dB higher
+     - failed
+
+So the start-up and power-up decks keep TRTOL 3 and the mission keeps 1. TRTOL 3 read its
+figures more favourably once outside the named corners: at ss_cold the start-up run's largest pair
+was 5.139 V against 5.203 V at 1. At 1 that pair is the RX gate driver's shifter node against
+VPUMP, kicked as the RX switch turns off, and at 3 the charge pump's fly node. No row holds that
+figure at ss_cold (the row regulation_terminal_voltage holds the samples at tt, which agree), and
+both are below the 5.216 V of ff_hot. The mission's bursts read as if TRTOL 3 damped every RF
+output a little: more loss at ANT and less power at RX, which is the favourable side for
+isolation. The start-up deck at TRTOL 7 was run again at tt with the present circuits. It rang as
+before (5.90 V on the clock driver's NAND stack node ``xip.xclk.xx2.mid``) and read 1.647 % of
+ripple against 1.684 %, so no deck uses it, and no stack node was given capacitance for it.
+
+Run lengths
+~~~~~~~~~~~
+Each whole-circuit run stops once its figures are measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Length
+     - Set by
+   * - mission
+     - 8.9 to 10.8 us (16 us before)
+     - the radio controller's FINISHED, five cycles after it drops EN; the deck stops on it
+       (``stop when``), and 16 us bounds a run whose READY never comes
+   * - start-up
+     - 8.5 us (9 us before)
+     - EN at 0.5 us, once VREF is up, then the loss step 5 us after EN and the 3 us window of the
+       final level, ripple and current
+   * - start-up sample
+     - 4 us
+     - EN at 0.4 us, the approach to regulation (2.1 us at tt) and 1.5 us of regulation
+   * - power-up, both supply orders
+     - 2 us
+     - VREF at 1.6 us, then 0.4 us of the first transfers for the junctions
+   * - power-up, 10 us ramp
+     - 10.4 us
+     - the ramp itself, EN at 10.1 us and VREF at 10.25 us
+
+Fresh-clone runs
+~~~~~~~~~~~~~~~~
+Both runs are ``.ci/run`` in a fresh clone with shared/ beside it, an empty HOME and CI=true, on
+the same machine, one after the other, with nothing else running. CPU is the user and system time
+of every process whose working folder lay in the clone, sampled every 2 s; the reference's rf runs
+and its four nominal compression runs had ended before the sampling started (5 to 7 s and 85 to
+103 s of wall time each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs before
+     - CPU before (s)
+     - Runs after
+     - CPU after (s)
+   * - mission
+     - 4
+     - 2,905
+     - 4
+     - 3,383
+   * - startup
+     - 12, each nominal one with three power-ups beside it
+     - 5,677
+     - 12
+     - 2,990
+   * - powerup
+     - in startup
+     -
+     - 4
+     - 1,109
+   * - pump
+     - 24
+     - 888
+     - 24
+     - 941
+   * - compression
+     - 12
+     - 190 (samples only)
+     - 12
+     - 253
+   * - model
+     - 4
+     - 133
+     - 4
+     - 128
+   * - flow, logic, rf
+     - 6
+     - 55
+     - 6
+     - 56
+   * - faults
+     - 13
+     - about 215
+     - 13
+     - 249
+   * - sum
+     -
+     - about 10,100
+     -
+     - 9,236
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wall time
+     - 31086d3 (before)
+     - 5b62772 (after)
+     - Ratio
+   * - ``.ci/run``
+     - 1,755 s (29.3 minutes)
+     - 1,375 s (22.9 minutes)
+     - 0.78
+   * - tr_switch spec group
+     - 1,595 s
+     - 1,213 s
+     - 0.76
+   * - tr_switch faults
+     - 113 s
+     - 131 s
+     -
+
+In the reference the start-up runs held four ngspice processes each for their first 14 minutes
+(a load near 19 on 8 cores), and the missions started 13.3 minutes in, behind them and their
+samples, and set the end at 26.6 minutes. Now the missions start first and end 12.5 to 16.3
+minutes in, and the spec group ends when the last of the compression samples does, with the cores
+busy throughout: 9,236 s over 8 cores is 19.2 minutes, against the 20.2 minutes that the group
+took. The mission's CPU did not fall with its length. Its time points at tt fell from 81,625 to
+57,364, but each point took longer, because the missions now run beside seven other runs from
+start to end, where the reference's ran their last seven minutes alone. The reference's start-up samples
+took about 290 s of CPU each beside 18 processes and 180 s beside 8, so CPU seconds on
+this machine depend on the load, and the wall time is the figure that counts. The later
+delivery steps add runs to a group that is now CPU-bound, so each states its CPU before it lands.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------
