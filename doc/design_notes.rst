@@ -393,6 +393,11 @@ took about 290 s of CPU each beside 18 processes and 180 s beside 8, so CPU seco
 this machine depend on the load, and the wall time is the figure that counts. The later
 delivery steps add runs to a group that is now CPU-bound, so each states its CPU before it lands.
 
+A second fresh-clone run, of 4dd1741 (5b62772 with these records), took 1,145 s (19.1 minutes, a
+ratio of 0.65) with the same figures, its spec group 997 s and its faults 122 s. Nothing else ran
+on the machine during either run, so the two give the spread of one configuration's wall time
+here, 19 to 23 minutes.
+
 Two Icarus simulations in one ngspice run
 -----------------------------------------
 The first mission deck ran tr_control and the testbench's radio controller as two d_cosim
