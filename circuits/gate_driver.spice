@@ -21,8 +21,8 @@ xmp4 GATE XB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 xcout GATE VPUMP sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * drain and source bias, VDD when off
-* The islands take 3 V across 90 pF at a make, so the inverter must not saturate near R_D || R_S:
-* at w = 4 um it held the discharge to about 0.6 mA and set the mode-change time.
+* A make moves both islands, 90 pF, through R_D || R_S. At w = 4 um the inverter saturated at
+* about 0.6 mA and set the mode-change time instead of the resistors, so it is four times wider.
 xmn5 BIAS ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp5 BIAS ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends gate_driver
