@@ -4,8 +4,9 @@ import re
 TERMINALS = {"m": 4, "c": 2, "d": 2, "r": 2}
 ELEMENT = re.compile(r"^\s*\d+\s*:\s*([mcdr])(\.\S+)\s+(.*)$")
 # A poly resistor's body-to-substrate capacitance sits over field oxide, far from any 5.5 V
-# limit, and a wire-load estimate is no device: both are reported apart, never in vmax.
-APART = re.compile(r"\.xc[01]\.c0$|\.cw\w*$")
+# limit, and the estimates of a wire's or a MIM bottom plate's load are no devices: all are
+# reported apart, never in vmax.
+APART = re.compile(r"\.xc[01]\.c0$|\.cw\w*$|\.cb\w*$")
 PMOS_MODEL = re.compile(r"phv_model|pshort_model|pfet")
 
 

@@ -1,22 +1,23 @@
-# shunt_switch: 400 um thick-oxide shunt NMOS in its own deep n-well, with its feed resistors and bootstrap MIMs
+# shunt_switch: 640 um thick-oxide shunt NMOS in its own deep n-well, with its feed resistors and bootstrap MIMs
 
 # sizes
 set fet_w 10
 set fet_l 0.5
-set fet_nf 40
+set fet_nf 64
 set feed_w 0.69
 set feed_l 12.7
 set rd_l 7.37
 set rs_l 1.01
-set cdg_side 5.3
-set cdb_side 5.5
+set cdg_side 6.56
+set cdb_side 6.84
 
-# The switch carries about 60 mA rms at 18 dBm. Each drain and source strap is 5 um of met2 under
-# 5 um of met3, 30 mA plus 74 mA at the kit's 6.1 and 14.9 mA/um rms, so met3 alone carries it.
-# A drain stripe carries 3 mA. Drain stripes go up to met2 on their upper half only and source
-# stripes on their lower half, so no drain and source met2 run side by side. The far half's
-# 1.5 mA then flows in 0.26 um of met1 alone, rated 1.6 mA. Full-length 0.5 um strips gave
-# 76 fF between D and S, against 42 fF now.
+# The on switch carries about 60 mA rms at 18 dBm whatever its width, since the quarter wave sets
+# the current. Each drain and source strap is 5 um of met2 under 5 um of met3, 30 mA plus 74 mA at
+# the kit's 6.1 and 14.9 mA/um rms, so met3 alone carries it. A drain stripe carries 1.9 mA of the
+# 32. Drain stripes go up to met2 on their upper half only and source stripes on their lower half,
+# so no drain and source met2 run side by side. The far half's 0.94 mA then flows in 0.26 um of
+# met1 alone, rated 1.6 mA. Full-length 0.5 um strips gave 76 fF between D and S at 40 fingers,
+# against 42 fF.
 set strap 5.0
 set finger_metal 0.3
 
@@ -136,9 +137,11 @@ set rg_bottom [expr {$g_y - $term_near - ($term_far - $term_near) / 2.0}]
 lassign [place xrg $rg_x $rg_bottom] rg_x1 rg_y1 rg_x2 rg_y2
 set rg_cx [expr {($rg_x1 + $rg_x2) / 2.0}]
 
+# centred on the gate bar, but no nearer the source strap than capm.11's 2.68 um allows
 lassign [bounds xcdg] x1 y1 x2 y2
 set cdg_half [expr {($y2 - $y1) / 2.0}]
-lassign [place xcdg [expr {$rg_x2 + 1.5}] [expr {$g_y - $cdg_half}]] cg_x1 cg_y1 cg_x2 cg_y2
+set cg_low [expr {max($g_y - $cdg_half, -$d_low + 2.9)}]
+lassign [place xcdg [expr {$rg_x2 + 1.5}] $cg_low] cg_x1 cg_y1 cg_x2 cg_y2
 set cg_via [expr {$cg_x2 - 1.11}]
 
 rect m1 $pad_x -$pad_high [expr {$cg_via + 0.3}] -$pad_low
