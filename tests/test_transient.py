@@ -5,11 +5,16 @@ from wendle_meas.raw import read_raw
 from wendle_meas.transient import (
     available_power_to_emf,
     compression,
+    crossing,
+    first_pair_at_level,
     fundamental,
+    input_at_level,
     max_pair_voltage,
     p1db,
+    pair_peaks,
     power_dbm,
     ripple_pct,
+    search_input,
     settle_time,
 )
 
@@ -130,6 +135,144 @@ def test_compression_bad_sweeps_fail():
         p1db(pin, np.where(pin == 10.0, np.nan, pout))
 
 
+# crossings and searches
+
+def test_crossing_interpolates_the_first_rise():
+    assert crossing([0.0, 1.0, 2.0, 3.0], [0.0, 0.4, 1.2, 0.2], 1.0) == pytest.approx(1.75)
+    assert crossing([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], 1.0) == pytest.approx(1.0)
+    assert crossing([0.0, 1.0, 2.0], [0.0, 0.5, 0.9], 1.0) is None
+    assert crossing([5.0], [0.2], 1.0) is None
+
+
+def test_crossing_bad_curves_fail():
+    with pytest.raises(ValueError, match="first point"):
+        crossing([0.0, 1.0], [1.5, 2.0], 1.0)
+    with pytest.raises(ValueError, match="increasing"):
+        crossing([1.0, 0.0], [0.0, 2.0], 1.0)
+    with pytest.raises(ValueError):
+        crossing([], [], 1.0)
+    with pytest.raises(ValueError):
+        crossing([0.0, 1.0], [0.0, 2.0], np.nan)
+
+
+def pair_peak(p_dbm, offset=3.3, slope=1.7):
+    """A pair's peak that is a level plus a swing in proportion to the drive, 1 at 18 dBm."""
+    return offset + slope * 10.0 ** ((np.asarray(p_dbm, dtype=float) - 18.0) / 20.0)
+
+
+def test_input_at_level_is_exact_for_a_drive_proportional_peak():
+    expected = 18.0 + 20.0 * np.log10((5.5 - 3.3) / 1.7)
+    assert input_at_level([18.0, 24.0], pair_peak([18.0, 24.0]), 5.5) == pytest.approx(expected)
+    assert input_at_level([18.0, 24.0], pair_peak([18.0, 24.0]), 9.0) is None
+    with pytest.raises(ValueError, match="first point"):
+        input_at_level([18.0, 24.0], pair_peak([18.0, 24.0]), 4.0)
+
+
+def peaks_of(p_dbm):
+    """An on switch's gate pair near VPUMP and an off switch's pair that swings with the drive."""
+    return {("dr", "g_on"): 5.36 + 0.002 * (p_dbm - 18.0), ("st", "g_off"): float(pair_peak(p_dbm))}
+
+
+def test_first_pair_at_level_takes_each_pair_on_its_own():
+    pins = [18.0, 24.0]
+    found = first_pair_at_level(pins, [peaks_of(p) for p in pins], 5.5)
+    assert found[0] == pytest.approx(18.0 + 20.0 * np.log10(2.2 / 1.7))
+    assert found[1] == ("st", "g_off")
+
+    # interpolating the largest pair across the bend would put the crossing lower
+    largest = [max(peaks_of(p).values()) for p in pins]
+    assert input_at_level(pins, largest, 5.5) < found[0] - 0.3
+
+    assert first_pair_at_level(pins, [peaks_of(p) for p in pins], 20.0) is None
+
+
+def test_first_pair_at_level_needs_one_set_of_pairs():
+    runs = [peaks_of(18.0), {("dr", "g_on"): 5.4}]
+    with pytest.raises(ValueError, match="same set"):
+        first_pair_at_level([18.0, 24.0], runs, 5.5)
+    with pytest.raises(ValueError):
+        first_pair_at_level([], [], 5.5)
+
+
+def record(function):
+    """A measure for search_input that keeps the powers it was called at."""
+    calls = []
+
+    def measure(p_dbm):
+        calls.append(p_dbm)
+        return function(p_dbm)
+
+    return measure, calls
+
+
+def voltage_estimate(pins, values):
+    return input_at_level(pins, values, 5.5)
+
+
+def test_search_climbs_then_refines_once_at_the_estimate():
+    measure, calls = record(lambda p: float(pair_peak(p)))
+    points = search_input(measure, {18.0: float(pair_peak(18.0))}, voltage_estimate, 30.0,
+                          step=6.0, refinements=1)
+    assert calls == [24.0, pytest.approx(20.2)]
+    assert sorted(points) == pytest.approx([18.0, 20.2, 24.0])
+    pins = sorted(points)
+    expected = 18.0 + 20.0 * np.log10(2.2 / 1.7)
+    assert voltage_estimate(pins, [points[p] for p in pins]) == pytest.approx(expected)
+
+
+def test_search_stops_refining_on_a_point_already_run():
+    measure, calls = record(lambda p: float(pair_peak(p)))
+    search_input(measure, {18.0: float(pair_peak(18.0))}, voltage_estimate, 30.0, refinements=3)
+    assert calls == [24.0, pytest.approx(20.2)]
+
+
+def test_search_ends_at_the_top_when_never_reached():
+    measure, calls = record(lambda p: float(pair_peak(p, slope=0.1)))
+    points = search_input(measure, {18.0: float(pair_peak(18.0, slope=0.1))}, voltage_estimate, 29.0)
+    assert calls == [24.0, 29.0]
+    assert max(points) == 29.0
+
+
+def test_search_refines_p1db_of_a_steep_drop():
+    # 0.05 dB of compression at 24 dBm, ten times as much every 4 dB
+    def pout(p_dbm):
+        return p_dbm - 1.4 - 0.05 * 10.0 ** ((p_dbm - 24.0) / 4.0)
+
+    expected = 24.0 + 4.0 * np.log10(1.0 / 0.05)
+    known = {p: pout(p) for p in (0.0, 6.0, 12.0, 18.0, 24.0)}
+    errors = []
+    for refinements in (1, 2):
+        measure, calls = record(pout)
+        points = search_input(measure, known, p1db, 30.0, refinements=refinements)
+        assert calls[0] == 30.0 and len(calls) == 1 + refinements
+        assert all(24.0 < p < 30.0 for p in calls[1:])
+        pins = sorted(points)
+        errors.append(p1db(pins, [points[p] for p in pins]) - expected)
+
+    # the chord lies above a drop that bends upward, so the estimate stays low
+    assert -0.5 < errors[0] < 0.0
+    assert errors[0] < errors[1] < 0.0
+
+
+def test_search_refines_inside_known_points_without_climbing():
+    measure, calls = record(lambda p: float(pair_peak(p)))
+    known = {p: float(pair_peak(p)) for p in (18.0, 24.0)}
+    search_input(measure, known, voltage_estimate, 30.0, refinements=1)
+    assert calls == [pytest.approx(20.2)]
+
+
+def test_search_bad_settings_fail():
+    measure, _ = record(lambda p: 0.0)
+    with pytest.raises(ValueError):
+        search_input(measure, {}, voltage_estimate, 30.0)
+    with pytest.raises(ValueError):
+        search_input(measure, {18.0: 0.0}, voltage_estimate, 30.0, step=0.0)
+    with pytest.raises(ValueError):
+        search_input(measure, {18.0: 0.0}, voltage_estimate, 30.0, refinements=-1)
+    with pytest.raises(ValueError):
+        search_input(measure, {18.0: 0.0}, voltage_estimate, 30.0, refinements=0.5)
+
+
 # settling
 
 def uneven_time(t_stop, count, seed=3):
@@ -225,6 +368,18 @@ def test_max_pair_voltage_either_order():
     voltage, pair = max_pair_voltage(waves, [("bulk", "drain"), ("source", "drain")])
     assert voltage == pytest.approx(4.0, abs=1e-3)
     assert pair == ("bulk", "drain")
+
+
+def test_pair_peaks_of_every_pair():
+    time = np.linspace(0.0, 1.0, 50)
+    waves = {"a": np.sin(2 * np.pi * time), "b": np.full(time.shape, 2.0), "0": np.zeros(time.shape)}
+    peaks = pair_peaks(waves, [("b", "0"), ("a", "b"), ("a", "0")])
+    assert list(peaks) == [("b", "0"), ("a", "b"), ("a", "0")]
+    assert peaks["b", "0"] == pytest.approx(2.0)
+    assert peaks["a", "b"] == pytest.approx(3.0, abs=1e-2)
+    assert peaks["a", "0"] == pytest.approx(1.0, abs=1e-2)
+    with pytest.raises(ValueError, match="no node pairs"):
+        pair_peaks(waves, [])
 
 
 def test_max_pair_voltage_unknown_node_fails():

@@ -80,22 +80,42 @@ def available_power_to_emf(p_dbm, r=50.0):
     return float(emf) if np.ndim(emf) == 0 else emf
 
 
-def _gain_curve(pin_dbm, pout_dbm):
+def _curve(x, y, names=("x", "y"), least=2):
     try:
-        pin = np.asarray(pin_dbm, dtype=float)
-        pout = np.asarray(pout_dbm, dtype=float)
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=float)
     except (TypeError, ValueError):
-        raise ValueError("powers must be numeric") from None
-    if pin.ndim != 1 or pout.shape != pin.shape:
-        raise ValueError("pin_dbm and pout_dbm must be 1-D of one length")
-    if pin.size < 2:
-        raise ValueError("a compression curve needs at least two points")
-    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(pout))):
-        raise ValueError("powers contain NaN or infinity")
-    if np.any(np.diff(pin) <= 0):
-        raise ValueError("pin_dbm must be strictly increasing")
+        raise ValueError(f"{names[0]} and {names[1]} must be numeric") from None
+    if x.ndim != 1 or y.shape != x.shape:
+        raise ValueError(f"{names[0]} and {names[1]} must be 1-D of one length")
+    if x.size < least:
+        raise ValueError(f"a curve needs at least {least} point{'s' if least > 1 else ''}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{names[0]} or {names[1]} contains NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError(f"{names[0]} must be strictly increasing")
+    return x, y
+
+
+def _gain_curve(pin_dbm, pout_dbm):
+    pin, pout = _curve(pin_dbm, pout_dbm, ("pin_dbm", "pout_dbm"))
     gain = pout - pin
     return pin, gain[0] - gain
+
+
+def crossing(x, y, level):
+    """First x at which y reaches level, linear between the points either side; None if it never does."""
+    x, y = _curve(x, y, least=1)
+    level = _finite(level, "level")
+    reached = np.nonzero(y >= level)[0]
+    if reached.size == 0:
+        return None
+    upper = reached[0]
+    if upper == 0:
+        raise ValueError(f"the curve already reaches {level:g} at its first point")
+    lower = upper - 1
+    fraction = (level - y[lower]) / (y[upper] - y[lower])
+    return float(x[lower] + fraction * (x[upper] - x[lower]))
 
 
 def compression(pin_dbm, pout_dbm, at_dbm):
@@ -108,13 +128,61 @@ def compression(pin_dbm, pout_dbm, at_dbm):
 
 def p1db(pin_dbm, pout_dbm):
     pin, drop = _gain_curve(pin_dbm, pout_dbm)
-    reached = np.nonzero(drop >= 1.0)[0]
-    if reached.size == 0:
-        return None
-    upper = reached[0]
-    lower = upper - 1
-    fraction = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
-    return float(pin[lower] + fraction * (pin[upper] - pin[lower]))
+    return crossing(pin, drop, 1.0)
+
+
+def input_at_level(pin_dbm, peak, level):
+    """Input power at which a peak voltage first reaches level, or None.
+
+    We interpolate against the input's amplitude rather than its power in dBm, because a pair's peak
+    is close to a straight line in the drive amplitude and far from one in dBm.
+    """
+    pin, peak = _curve(pin_dbm, peak, ("pin_dbm", "peak"), least=1)
+    found = crossing(10.0 ** (pin / 20.0), peak, level)
+    return None if found is None else float(20.0 * np.log10(found))
+
+
+def search_input(measure, known, estimate, top, step=6.0, refinements=1, resolution=0.1):
+    """Extends a power sweep until estimate finds a crossing, then runs again near that crossing.
+
+    known maps input power to a measured value, and measure(p_dbm) gives the value of a new point.
+    Points are added every step dB above the highest known one, ending at top, until
+    estimate(powers, values) returns a crossing. Then up to refinements points are run at the
+    estimate, rounded to resolution, each one stopping the search when it falls on a point already
+    run. Returns every point, known and new, as {p_dbm: value}.
+    """
+    points = {_finite(p, "known power"): value for p, value in dict(known).items()}
+    if not points:
+        raise ValueError("a search needs at least one known point")
+    top = _finite(top, "top")
+    step = _finite(step, "step")
+    resolution = _finite(resolution, "resolution")
+    if step <= 0 or resolution <= 0:
+        raise ValueError("step and resolution must be positive")
+    if int(refinements) != refinements or refinements < 0:
+        raise ValueError("refinements must be a whole number, zero or more")
+
+    def current():
+        powers = sorted(points)
+        return estimate(powers, [points[p] for p in powers])
+
+    def run(p_dbm):
+        points[p_dbm] = measure(p_dbm)
+        return current()
+
+    found = current()
+    while found is None and max(points) < top:
+        found = run(min(max(points) + step, top))
+
+    for _ in range(int(refinements)):
+        if found is None:
+            break
+        # rounded, so that run folders and printed points stay readable
+        target = round(round(found / resolution) * resolution, 9)
+        if min(abs(target - p) for p in points) < resolution / 2:
+            break
+        found = run(target)
+    return points
 
 
 def _time_mean(t, v):
@@ -184,12 +252,13 @@ def ripple_pct(t, v, t_start, t_stop):
     return float((window_values.max() - window_values.min()) / mean * 100.0)
 
 
-def max_pair_voltage(waves, pairs):
+def pair_peaks(waves, pairs):
+    """Largest |v(a) - v(b)| of every node pair, as {(a, b): volts} in the pairs' order."""
     pairs = list(pairs)
     if not pairs:
         raise ValueError("no node pairs given")
     length = None
-    largest, worst_pair = -1.0, None
+    peaks = {}
     for pair in pairs:
         if len(pair) != 2:
             raise ValueError(f"{pair!r} is not a node pair")
@@ -206,7 +275,29 @@ def max_pair_voltage(waves, pairs):
         difference = np.abs(wave_a - wave_b)
         if not np.all(np.isfinite(difference)):
             raise ValueError(f"waveforms of {node_a!r} or {node_b!r} contain NaN or infinity")
-        peak = float(difference.max())
-        if peak > largest:
-            largest, worst_pair = peak, (node_a, node_b)
-    return largest, worst_pair
+        peaks[node_a, node_b] = float(difference.max())
+    return peaks
+
+
+def max_pair_voltage(waves, pairs):
+    peaks = pair_peaks(waves, pairs)
+    worst = max(peaks, key=peaks.get)
+    return peaks[worst], worst
+
+
+def first_pair_at_level(pin_dbm, peaks, level):
+    """Lowest input power at which any pair's peak reaches level, and that pair; None if none does.
+
+    peaks holds one {pair: volts} of pair_peaks for each input power. Each pair is interpolated
+    on its own, because the largest pair can change between two points and the largest peak then
+    bends where no point was run.
+    """
+    peaks = list(peaks)
+    if not peaks or any(set(run) != set(peaks[0]) for run in peaks):
+        raise ValueError("every input power needs the peaks of one and the same set of pairs")
+    found = None
+    for pair in peaks[0]:
+        power = input_at_level(pin_dbm, [run[pair] for run in peaks], level)
+        if power is not None and (found is None or power < found[0]):
+            found = (power, pair)
+    return found
