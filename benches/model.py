@@ -2,6 +2,7 @@
 import json
 import math
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,24 +16,40 @@ from wendle_meas import raw, sparams
 from wendle_meas.figures import print_figure
 import rf
 import rfcore
-from rfcore import F0, ROOT, VPUMP_BENCH
+from rfcore import BAND, F0, ROOT, VPUMP_BENCH
 
 # gate levels of the on-resistance fit beside VPUMP_BENCH: VDD, where a precharged pump leaves the
 # gates, and the top of the regulation window
 VPUMP_HIGH = 5.25
 OMEGA = 2 * math.pi * F0
 
+CORE = ROOT / "circuits" / "rf_core.spice"
+
 # rf_core elements behind each fixed figure of rf_model, TX side first; the RX side must match
 FIXED = {
-    "C_PORT": ("xc2t", "xc2r"),
     "C_BLOCK": ("xcint", "xcinr"),
+    "C_BLOCK_PLATE": ("cbint", "cbinr"),
     "C_SOURCE": ("xcst", "xcsr"),
     "C_SERIES": ("xcsert", "xcserr"),
+    "C_SERIES_PLATE": ("cbsert", "cbserr"),
     "C_ANT": ("xc1t", "xc1r"),
     "C_WIRE": ("cwant",),
     "R_BLEED": ("xrbleed",),
+    "R_DRAIN": ("rdt", "rdr"),
+    "R_SOURCE": ("rst", "rsr"),
+    "L_SHUNT": ("lst", "lsr"),
     "INDUCTOR": ("xlt", "xlr"),
 }
+RESISTANCES = ("R_BLEED", "R_DRAIN", "R_SOURCE")
+# switch and trim bank instances, which the bench measures as cells of their own
+MEASURED_CELLS = {"xswt": "shunt_switch", "xswr": "shunt_switch",
+                  "xtrimt": "trim_bank", "xtrimr": "trim_bank"}
+# rf_core parameters that set shunt-path elements, declared in the block deck at rf_core's defaults
+SHUNT_PARAMETERS = ("r_drain", "r_source", "l_shunt")
+# An ideal inductor straight across its probe source is a loop of voltage branches at the operating
+# point, and ngspice only reaches it through gmin and source stepping. So inductors are probed
+# through this series resistance, which is taken off again.
+PROBE_SERIES = 1.0
 CORE_WELLS = ("sw_pw_area", "sw_pw_perim", "sw_dnw_area", "sw_dnw_perim",
               "unit_pw_area", "unit_pw_perim", "unit_dnw_area", "unit_dnw_perim")
 
@@ -53,12 +70,13 @@ MODEL_SOURCES = [ROOT / "model" / "rf_model.sv", ROOT / "benches" / "model_tb.sv
 MODE_LINE = re.compile(r"^mode (tx|rx) loss_tx_db (\S+) loss_rx_db (\S+) isolation_db (\S+) "
                        r"return_loss_db (\S+)$")
 SWEEP_LINE = re.compile(r"^sweep (tx|rx) ([0-7]) loss_db (\S+) return_loss_db (\S+)$")
+BAND_LINE = re.compile(r"^band (\S+) isolation_db (\S+)$")
 
 
-def core_text():
+def core_text(path=CORE):
     """rf_core with its continuation lines joined."""
     joined = []
-    for line in (ROOT / "circuits" / "rf_core.spice").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
@@ -66,22 +84,40 @@ def core_text():
     return joined
 
 
-def core_elements():
-    lines = core_text()
-    elements = {}
+def core_elements(path=CORE):
+    """rf_core's elements, its well figures and the defaults of its shunt-path parameters.
+
+    Every element must stand for a part of rf_model, so that one added to rf_core fails the bench
+    until the model follows it.
+    """
+    lines = core_text(path)
+    elements, wells, defaults = {}, {}, {}
     for line in lines:
         fields = line.split()
-        if fields and fields[0][0].lower() in "xcrl":
+        lowered = line.lower()
+        if fields and fields[0][0].isalpha():
             elements[fields[0].lower()] = fields
-    wells = {}
-    for line in lines:
-        if line.lower().startswith(".param"):
+        elif lowered.startswith(".param"):
             for name, value in re.findall(r"(\w+)=([-+.\deE]+)", line):
                 wells[name] = float(value)
+        elif lowered.startswith(".subckt rf_core "):
+            defaults = dict(re.findall(r"(\w+)=(\S+)", line))
     missing = [name for name in CORE_WELLS if name not in wells]
+    missing += [name for name in SHUNT_PARAMETERS if name not in defaults]
+    missing += [name for names in FIXED.values() for name in names if name not in elements]
+    missing += [name for name in MEASURED_CELLS if name not in elements]
     if missing:
         raise SystemExit(f"rf_core holds no {', '.join(missing)}")
-    return elements, wells
+
+    for name, cell in MEASURED_CELLS.items():
+        if split_element(elements[name])[1][0] != cell:
+            raise SystemExit(f"rf_core's {name} is not a {cell}")
+    modelled = {name for names in FIXED.values() for name in names} | set(MEASURED_CELLS)
+    unmodelled = [name for name, fields in elements.items()
+                  if name not in modelled and split_element(fields)[1][0] != "well_junction"]
+    if unmodelled:
+        raise SystemExit(f"rf_model has no part for rf_core's {', '.join(unmodelled)}")
+    return elements, wells, {name: defaults[name] for name in SHUNT_PARAMETERS}
 
 
 def split_element(fields):
@@ -93,12 +129,15 @@ def split_element(fields):
     return fields[1:3], fields[3:]
 
 
-def probe_line(name, fields):
+def probe_line(name, fields, series=0):
     """An rf_core element with its first node on a probe and every other node on ground."""
     nodes, tail = split_element(fields)
+    lines = [f"vp_{name} p_{name} 0 dc 0 ac 1"]
     probe = f"p_{name}"
-    return [f"vp_{name} {probe} 0 dc 0 ac 1",
-            " ".join([f"{fields[0]}_probe", probe] + ["0"] * (len(nodes) - 1) + tail)]
+    if series:
+        lines.append(f"rq_{name} p_{name} q_{name} {series}")
+        probe = f"q_{name}"
+    return lines + [" ".join([f"{fields[0]}_probe", probe] + ["0"] * (len(nodes) - 1) + tail)]
 
 
 def magic_values(corner):
@@ -144,21 +183,20 @@ def bank_lines(code, wells, magic, vdd, gate):
 
 def measure_blocks(corner, tag, vdd, temp):
     """Admittance of every element of one side at F0, at one supply and temperature."""
-    elements, wells = core_elements()
+    elements, wells, defaults = core_elements()
     switch_magic, bank_magic = magic_values(corner)
     lines = [f"* model blocks at {corner.name}, {vdd} V and {temp} C",
-             f".include {corner.header}", f".include {corner.netlist}", f"vdd vdd 0 {vdd}"]
-    probes = []
+             f".include {corner.header}", f".include {corner.netlist}", f"vdd vdd 0 {vdd}",
+             ".param " + " ".join(f"{name}={value}" for name, value in defaults.items())]
+    probes, series = [], {}
 
     # fixed elements, each on its own probe
     for figure, names in FIXED.items():
-        for name in names:
-            if name not in elements:
-                raise SystemExit(f"rf_core holds no {name}")
         if any(split_element(elements[name])[1] != split_element(elements[names[0]])[1]
                for name in names[1:]):
             raise SystemExit(f"rf_core: {' and '.join(names)} differ, and rf_model holds one side")
-        lines += probe_line(names[0], elements[names[0]])
+        series[names[0]] = PROBE_SERIES if names[0][0] == "l" else 0
+        lines += probe_line(names[0], elements[names[0]], series[names[0]])
         probes.append(names[0])
 
     # switch on at three gate levels, and off
@@ -184,6 +222,8 @@ def measure_blocks(corner, tag, vdd, temp):
         if key not in data:
             raise SystemExit(f"blocks_{tag}.raw holds no {key}")
         admittance[name] = -complex(data[key][0])
+        if series.get(name):
+            admittance[name] = 1 / (1 / admittance[name] - series[name])
     return admittance
 
 
@@ -192,13 +232,15 @@ def model_parameters(admittance):
     parameters = {}
     for figure, names in FIXED.items():
         value = admittance[names[0]]
-        if figure == "R_BLEED":
+        if figure in RESISTANCES:
             parameters[figure] = 1 / value.real
         elif figure == "INDUCTOR":
             impedance = 1 / value
             parameters["L_SERIES"] = impedance.imag / OMEGA
             parameters["Q_INDUCTOR"] = impedance.imag / impedance.real
             parameters["F_INDUCTOR"] = F0
+        elif figure == "L_SHUNT":
+            parameters[figure] = (1 / value).imag / OMEGA
         else:
             parameters[figure] = value.imag / OMEGA
 
@@ -241,8 +283,8 @@ def write_parameters(folder, parameters):
     (folder / "rf_model_parameters.svh").write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, kept_tx, kept_rx, work=None, vpump=VPUMP_BENCH):
-    """rf_model in Icarus with the parameters in folder; every output line must parse."""
+def run_testbench(folder, work, name, arguments):
+    """model_tb in Icarus with the parameters in folder; returns its output lines."""
     work = Path(work or folder)
     work.mkdir(parents=True, exist_ok=True)
     binary = work / "model_tb.vvp"
@@ -252,14 +294,24 @@ def run_model(folder, kept_tx, kept_rx, work=None, vpump=VPUMP_BENCH):
         capture_output=True, text=True)
     if compile_step.returncode != 0 or compile_step.stdout.strip() or compile_step.stderr.strip():
         raise SystemExit(f"iverilog failed on rf_model: {compile_step.stdout}{compile_step.stderr}")
-    run = subprocess.run(["vvp", "-n", str(binary), f"+trim_tx={kept_tx}", f"+trim_rx={kept_rx}",
-                          f"+vpump={vpump}", f"+freq={F0}"], capture_output=True, text=True)
-    (work / "model_tb.log").write_text(run.stdout + run.stderr)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: vvp took {cpu:.2f} s of CPU")
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or run.stderr.strip():
         raise SystemExit(f"vvp failed on rf_model: {run.stderr.strip() or run.returncode}")
+    return run.stdout.splitlines()
 
+
+def run_model(folder, kept_tx, kept_rx, work=None, vpump=VPUMP_BENCH):
+    """Both modes at the kept codes and each side's code sweep; every output line must parse."""
+    lines = run_testbench(folder, work, "model_tb", [f"+trim_tx={kept_tx}", f"+trim_rx={kept_rx}",
+                                                     f"+vpump={vpump}", f"+freq={F0}"])
     modes, sweeps = {}, {"tx": {}, "rx": {}}
-    for line in run.stdout.splitlines():
+    for line in lines:
         mode = MODE_LINE.match(line)
         sweep = SWEEP_LINE.match(line)
         if mode:
@@ -277,6 +329,25 @@ def run_model(folder, kept_tx, kept_rx, work=None, vpump=VPUMP_BENCH):
     if not all(math.isfinite(value) for value in every):
         raise SystemExit("rf_model printed a value that is not a finite number")
     return modes, sweeps
+
+
+def run_band(folder, kept_tx, kept_rx, frequencies, work=None, vpump=VPUMP_BENCH):
+    """Transmit isolation at the kept codes at each of frequencies, which must be evenly spaced."""
+    lines = run_testbench(folder, work, "model_band", [
+        f"+trim_tx={kept_tx}", f"+trim_rx={kept_rx}", f"+vpump={vpump}",
+        f"+band_points={len(frequencies)}", f"+band_low={frequencies[0]}", f"+band_high={frequencies[-1]}"])
+    found, isolation = [], []
+    for line in lines:
+        point = BAND_LINE.match(line)
+        if not point:
+            raise SystemExit(f"rf_model printed an unexpected line: {line!r}")
+        found.append(float(point.group(1)))
+        isolation.append(float(point.group(2)))
+    if len(found) != len(frequencies) or not np.allclose(found, frequencies, rtol=1e-8, atol=0):
+        raise SystemExit(f"rf_model ran at {found} Hz, not at the transistors' {list(frequencies)} Hz")
+    if not all(math.isfinite(value) for value in isolation):
+        raise SystemExit("rf_model printed a value that is not a finite number")
+    return isolation
 
 
 def pump_deck(corner):
@@ -354,7 +425,10 @@ def transistor_figures(corner):
         "isolation_db": sparams.transmission_db(tx, "RX", "TX", F0),
         "return_loss_tx_db": sparams.transmission_db(tx, "ANT", "ANT", F0),
         "return_loss_rx_db": sparams.transmission_db(rx, "ANT", "ANT", F0),
+        "iso_db": sparams.worst_transmission_db(tx, "RX", "TX", BAND),
     }
+    figures["band_hz"] = [float(freq) for freq in tx.f]
+    figures["band_isolation_db"] = [sparams.transmission_db(tx, "RX", "TX", freq) for freq in tx.f]
     figures["trim_losses_db"] = rf.trim_losses(corner.folder)
     return kept, figures
 
@@ -363,6 +437,14 @@ def loss_error(modes, transistor):
     """Larger of the two modes' differences in insertion loss, model against transistors."""
     return max(abs(modes["tx"]["loss_tx_db"] - transistor["loss_tx_db"]),
                abs(modes["rx"]["loss_rx_db"] - transistor["loss_rx_db"]))
+
+
+def isolation_error(model_isolation, transistor_isolation):
+    """Largest difference in transmit isolation over the band, point by point."""
+    if not model_isolation or len(model_isolation) != len(transistor_isolation):
+        raise SystemExit(f"the model has {len(model_isolation)} band points and the transistors "
+                         f"{len(transistor_isolation)}")
+    return max(abs(model - transistor) for model, transistor in zip(model_isolation, transistor_isolation))
 
 
 def main():
@@ -379,6 +461,7 @@ def main():
     write_parameters(folder / "model_corner", blocks)
     write_parameters(folder / "model_trim", trim_blocks)
     modes, _ = run_model(folder / "model_corner", kept["tx"], kept["rx"])
+    band_isolation = run_band(folder / "model_corner", kept["tx"], kept["rx"], transistor["band_hz"])
     _, sweeps = run_model(folder / "model_trim", kept["tx"], kept["rx"])
     model_kept = {side: min(range(8), key=lambda code: sweeps[side][code][0]) for side in sweeps}
 
@@ -387,13 +470,17 @@ def main():
     return_loss = min(modes["tx"]["return_loss_db"], modes["rx"]["return_loss_db"])
     transistor_return_loss = min(transistor["return_loss_tx_db"], transistor["return_loss_rx_db"])
     il_error = loss_error(modes, transistor)
+    iso_error = isolation_error(band_isolation, transistor["band_isolation_db"])
     print_figure("il_error_db", il_error)
     print_figure("il_tx_db", il_tx)
     print_figure("il_rx_db", il_rx)
     print_figure("transistor_il_tx_db", transistor["loss_tx_db"])
     print_figure("transistor_il_rx_db", transistor["loss_rx_db"])
     print_figure("isolation_db", modes["tx"]["isolation_db"])
-    print_figure("isolation_error_db", abs(modes["tx"]["isolation_db"] - transistor["isolation_db"]))
+    print_figure("transistor_isolation_db", transistor["isolation_db"])
+    print_figure("iso_db", min(band_isolation))
+    print_figure("transistor_iso_db", transistor["iso_db"])
+    print_figure("iso_error_db", iso_error)
     print_figure("return_loss_db", return_loss)
     print_figure("return_loss_error_db", abs(return_loss - transistor_return_loss))
     print_figure("trim_tx_code", kept["tx"])
@@ -409,8 +496,9 @@ def main():
 
     # for the trim calibration, written last so that a failed run leaves none
     (folder / SUMMARY).write_text(json.dumps({
-        "corner": corner.name, "il_error_db": il_error, "kept": kept, "model_kept": model_kept,
-        "transistor": transistor, "model": modes, "sweeps": sweeps, "parameters": blocks,
+        "corner": corner.name, "il_error_db": il_error, "iso_error_db": iso_error, "kept": kept,
+        "model_kept": model_kept, "transistor": transistor, "model": modes,
+        "model_band_isolation_db": band_isolation, "sweeps": sweeps, "parameters": blocks,
         "trim_parameters": trim_blocks, "vpump_final_v": vpump_final, "tau_us": tau * 1e6}, indent=1))
 
 

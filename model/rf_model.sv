@@ -1,17 +1,19 @@
 // rf_model: the two quarter-wave pi networks of rf_core as ABCD two-ports, solved at one frequency
 //
-// Each side runs from its port to ANT as shunt (C2 and the trim bank), series Cin, shunt (the switch
-// in series with Cs) and series (L with its loss, then Cser). Both sides load ANT together with C1 of
-// each side, the wire and the bleed. Complex values are pairs of reals, named *_re and *_im. The
-// defaults are the tt figures of the drawn switch and bank, so the module runs with no overrides.
+// Each side runs from its port to ANT as shunt (the trim bank), series Cin, shunt at the drain island
+// (Cin's bottom plate beside the strap resistances, the switch, the shunt-path inductance and Cs in
+// series) and series (L with its loss, then Cser). Both sides load ANT together with C1 and Cser's
+// bottom plate of each side, the wire and the bleed. Complex values are pairs of reals, named *_re
+// and *_im. The defaults are the tt figures of the drawn switch and bank, so the module runs with no
+// overrides.
 module rf_model #(
     // shunt switch, R_ON at the gate level VGATE_FIT when on, C_OFF with its loss R_OFF when off
-    parameter real R_ON = 4.36,
-    parameter real C_OFF = 0.199e-12,
-    parameter real R_OFF = 8.59e3,
+    parameter real R_ON = 2.725,
+    parameter real C_OFF = 0.3049e-12,
+    parameter real R_OFF = 3.74e3,
     // R_on = R_SERIES + (R_ON - R_SERIES) (VGATE_FIT - VT_FIT) / (vpump - VT_FIT), fitted to the
     // drawn switch at three gate levels (VDD, 4.80 V, 5.25 V); R_SERIES does not follow the gate
-    parameter real R_SERIES = 3.20,
+    parameter real R_SERIES = 2.00,
     parameter real VGATE_FIT = 4.80,
     parameter real VT_FIT = 1.37,
 
@@ -25,17 +27,23 @@ module rf_model #(
     parameter real C_TRIM6 = 0.4664e-12, parameter real Q_TRIM6 = 13.54,
     parameter real C_TRIM7 = 0.5002e-12, parameter real Q_TRIM7 = 14.22,
 
-    // fixed MIM capacitors of one side, the ANT wire and the bleed
-    parameter real C_PORT = 0.2952e-12,
-    parameter real C_BLOCK = 20.0e-12,
+    // fixed MIM capacitors of one side and their bottom plates, the ANT wire and the bleed
+    parameter real C_BLOCK = 10.0e-12,
+    parameter real C_BLOCK_PLATE = 74.0e-15,
     parameter real C_SOURCE = 59.96e-12,
     parameter real C_SERIES = 10.0e-12,
-    parameter real C_ANT = 1.1186e-12,
+    parameter real C_SERIES_PLATE = 74.0e-15,
+    parameter real C_ANT = 0.9374e-12,
     parameter real C_WIRE = 60.0e-15,
     parameter real R_BLEED = 20.02e3,
 
+    // shunt path of one side, drain and source strap resistance and the loop inductance
+    parameter real R_DRAIN = 0.13,
+    parameter real R_SOURCE = 0.13,
+    parameter real L_SHUNT = 0.05e-9,
+
     // inductor, series L with the loss that gives Q_INDUCTOR at F_INDUCTOR
-    parameter real L_SERIES = 3.80e-9,
+    parameter real L_SERIES = 4.00e-9,
     parameter real Q_INDUCTOR = 15.0,
     parameter real F_INDUCTOR = 2.45e9,
 
@@ -125,18 +133,19 @@ module rf_model #(
   task automatic side_network(input logic on, input logic [2:0] code, input real omega,
                               output real a_re, a_im, b_re, b_im, c_re, c_im, d_re, d_im);
     real y_re, y_im, z_re, z_im, device_re, device_im, r_on;
+    real path_re, path_im;
     a_re = 1.0; a_im = 0.0; b_re = 0.0; b_im = 0.0;
     c_re = 0.0; c_im = 0.0; d_re = 1.0; d_im = 0.0;
 
-    // C2 and the trim bank at the port
-    y_im = omega * (C_PORT + trim_capacitance(code));
+    // trim bank at the port
+    y_im = omega * trim_capacitance(code);
     y_re = omega * trim_capacitance(code) / trim_q(code);
     cascade_shunt(a_re, a_im, b_re, b_im, c_re, c_im, d_re, d_im, y_re, y_im);
 
     // DC block
     cascade_series(a_re, a_im, b_re, b_im, c_re, c_im, d_re, d_im, 0.0, -1.0 / (omega * C_BLOCK));
 
-    // switch to Cs
+    // drain island: Cin's plate beside R_DRAIN, the switch, R_SOURCE, L_SHUNT and Cs in series
     if (on && vpump > VT_FIT) begin
       r_on = R_SERIES + (R_ON - R_SERIES) * (VGATE_FIT - VT_FIT) / (vpump - VT_FIT);
       device_re = r_on;
@@ -144,7 +153,10 @@ module rf_model #(
     end else begin
       complex_divide(1.0, 0.0, 1.0 / R_OFF, omega * C_OFF, device_re, device_im);
     end
-    complex_divide(1.0, 0.0, device_re, device_im - 1.0 / (omega * C_SOURCE), y_re, y_im);
+    path_re = R_DRAIN + device_re + R_SOURCE;
+    path_im = device_im + omega * L_SHUNT - 1.0 / (omega * C_SOURCE);
+    complex_divide(1.0, 0.0, path_re, path_im, y_re, y_im);
+    y_im = y_im + omega * C_BLOCK_PLATE;
     cascade_shunt(a_re, a_im, b_re, b_im, c_re, c_im, d_re, d_im, y_re, y_im);
 
     // inductor and series capacitor
@@ -184,7 +196,7 @@ module rf_model #(
     side_admittance(ta_re, ta_im, tb_re, tb_im, tc_re, tc_im, td_re, td_im, tx_y_re, tx_y_im);
     side_admittance(ra_re, ra_im, rb_re, rb_im, rc_re, rc_im, rd_re, rd_im, rx_y_re, rx_y_im);
     ant_y_re = 1.0 / R_BLEED;
-    ant_y_im = omega * (2.0 * C_ANT + C_WIRE);
+    ant_y_im = omega * (2.0 * (C_ANT + C_SERIES_PLATE) + C_WIRE);
 
     // TX to ANT and ANT to RX, the ANT port and the other side as load
     port_to_antenna(ta_re, ta_im, tb_re, tb_im, tc_re, tc_im, td_re, td_im,
