@@ -4,7 +4,7 @@ VENV := .venv
 SIM := build/sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout test unit signoff mission crossings long-stress calibration flow clean
+.PHONY: all rtl venv layout test unit signoff mission crossings long-stress sweep budget calibration flow clean
 
 all: rtl layout
 
@@ -68,6 +68,20 @@ crossings: rtl venv
 
 long-stress: venv layout
 	signoff sim crossings/crossings.toml long_stress --corner ff_hot --samples 0 --out build/long_stress
+
+# a record outside CI: the rf bench at every end of the specification's ranges, into
+# doc/sweep.rst (SWEEP_CORNERS, with commas, narrows it to a few corners)
+SWEEP_JOBS := 6
+SWEEP_CORNERS :=
+
+sweep: venv layout
+	bash sweep/run.sh $(SWEEP_JOBS) $(SWEEP_CORNERS)
+
+# a record outside CI: each port side's shunt capacitance at the kept code against the loss
+# optimum of an .ac sweep, at the four sign-off corners
+budget: venv layout
+	signoff sim sweep/sweep.toml port_budget --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 \
+		--out build/budget
 
 clean:
 	rm -rf build
