@@ -6,7 +6,7 @@ supply, and move the resistors and capacitors with the transistors. The crossing
 specification's ranges the other way round (slow and cold at 3.6 V, fast and hot at 3.0 V,
 passives against transistors), and we run each block's shortest bench there once, outside CI, to
 see whether any block depends on the usual pairing. The figures below are from a run of
-``make crossings`` on 2026-12-24. The drawn core (shunt_switch and trim_bank) is simulated as
+``make crossings`` on 2026-12-25, with the 640 um switch. The drawn core (shunt_switch and trim_bank) is simulated as
 extracted from its layout, as in sign-off, and every other block from its schematic.
 
 Crossings
@@ -74,10 +74,9 @@ form::
        --out build/crossings/CROSSING_TAG [--at vref=1.176 | --at vref=1.224]
 
 where TAG is the bench name, or ``pump_vref1176`` and ``pump_vref1224`` for the pump. The script
-keeps at most two ngspice processes busy. The compression bench starts two of its own, so it runs
-alone. Consoles go to ``build/crossings/logs/``, and ``build/crossings/status.txt`` lists every
+keeps two runs going, and every bench runs one ngspice process at a time. Consoles go to ``build/crossings/logs/``, and ``build/crossings/status.txt`` lists every
 command as run with its exit status and time. ``crossings/table.py`` writes the table below from
-those logs. The set took 3182 s of wall time on a machine shared with a sign-off run.
+those logs. The set took 455 s of wall time on an 8-core machine shared with two mission runs.
 
 Results
 -------
@@ -104,183 +103,192 @@ printed by its bench but judged by no row.
    * - rf
      - ``trim_tx_code``
      -
-     - 6
+     - 5
      - 3
      - 6
-     - 3
+     - 2
      - 5
      - 3
    * - rf
      - ``trim_rx_code``
      -
-     - 6
+     - 5
      - 3
      - 6
-     - 3
+     - 2
      - 5
      - 3
    * - rf
      - ``il_tx_db``
      - at most 1.8
-     - 1.36347
-     - 1.33468
-     - 1.40452
-     - 1.30447
-     - 1.25946
-     - 1.2677
+     - 1.27805
+     - 1.28668
+     - 1.30208
+     - 1.27189
+     - 1.21552
+     - 1.21965
    * - rf
      - ``il_rx_db``
      - at most 1.8
-     - 1.36347
-     - 1.33468
-     - 1.40452
-     - 1.30447
-     - 1.25946
-     - 1.2677
+     - 1.27805
+     - 1.28668
+     - 1.30208
+     - 1.27189
+     - 1.21552
+     - 1.21965
    * - rf
      - ``iso_db``
      - at least 20 (25 stretch)
-     - 24.8689
-     - 22.2006
-     - 23.851
-     - 22.9016
-     - 24.9192
-     - 24.5397
+     - 28.624
+     - 26.1002
+     - 27.6346
+     - 26.7939
+     - 28.7816
+     - 28.385
    * - rf
      - ``rl_ant_tx_db``
      - at least 10
-     - 15.9287
-     - 29.1415
-     - 15.7558
-     - 28.8546
-     - 21.0557
-     - 20.1517
+     - 17.284
+     - 23.6888
+     - 17.8545
+     - 23.5591
+     - 23.9039
+     - 22.7893
    * - rf
      - ``rl_ant_rx_db``
      - at least 10
-     - 15.9287
-     - 29.1415
-     - 15.7558
-     - 28.8546
-     - 21.0557
-     - 20.1517
+     - 17.284
+     - 23.6888
+     - 17.8545
+     - 23.5591
+     - 23.9039
+     - 22.7893
    * - rf
      - ``il_tx_untrimmed_db``
      -
-     - 1.37043
-     - 1.33573
-     - 1.41126
-     - 1.30599
-     - 1.26123
-     - 1.26703
+     - 1.28188
+     - 1.289
+     - 1.30717
+     - 1.27527
+     - 1.2169
+     - 1.21984
    * - rf
      - ``il_rx_untrimmed_db``
      -
-     - 1.37043
-     - 1.33573
-     - 1.41126
-     - 1.30599
-     - 1.26123
-     - 1.26703
+     - 1.28188
+     - 1.289
+     - 1.30717
+     - 1.27527
+     - 1.2169
+     - 1.21984
    * - rf
      - ``iso_untrimmed_db``
      -
-     - 24.8371
-     - 22.2166
-     - 23.8185
-     - 22.9179
-     - 24.9029
-     - 24.5563
+     - 28.5979
+     - 26.1276
+     - 27.5789
+     - 26.8461
+     - 28.7544
+     - 28.4123
    * - rf
      - ``rl_ant_tx_untrimmed_db``
      -
-     - 14.8283
-     - 27.3714
-     - 14.6601
-     - 27.1741
-     - 20.2624
-     - 20.89
+     - 16.5825
+     - 23.3039
+     - 16.3884
+     - 22.9127
+     - 22.6105
+     - 24.0288
    * - rf
      - ``rl_ant_rx_untrimmed_db``
      -
-     - 14.8283
-     - 27.3714
-     - 14.6601
-     - 27.1741
-     - 20.2624
-     - 20.89
+     - 16.5825
+     - 23.3039
+     - 16.3884
+     - 22.9127
+     - 22.6105
+     - 24.0288
    * - compression
      - ``trim_tx_code``
      -
-     - 6
+     - 5
      - 3
      - 6
-     - 3
+     - 2
      - 5
      - 3
    * - compression
      - ``drop_db``
      - at most 1.0
-     - 0.00674149
-     - 0.00931732
-     - 0.0077203
-     - 0.00849015
-     - 0.00579174
-     - 0.00658609
+     - 0.0029555
+     - 0.00362118
+     - 0.00366637
+     - 0.0032036
+     - 0.00249288
+     - 0.00258556
    * - compression
      - ``p1db_dbm``
      - at least 23 (stretch)
-     - 24
-     - 24
-     - 24
-     - 24
-     - 24
-     - 24
+     - 30
+     - 28.0558
+     - 29.021
+     - 28.9753
+     - 28.32
+     - 28.9944
+   * - compression
+     - ``safe_input_dbm``
+     -
+     - 18.2012
+     - 21.0224
+     - 19.3767
+     - 19.9645
+     - 20.6715
+     - 20.8997
    * - compression
      - ``vmax_480_v``
      -
-     - 5.3719
-     - 4.93069
-     - 5.09279
-     - 5.05059
-     - 4.89322
-     - 4.9047
+     - 5.4553
+     - 4.90367
+     - 5.17414
+     - 5.04225
+     - 4.88331
+     - 4.90465
    * - compression
      - ``vmax_525_v``
      -
-     - 5.37251
-     - 5.37651
-     - 5.3534
-     - 5.36571
-     - 5.34092
-     - 5.35483
+     - 5.45611
+     - 5.35196
+     - 5.3424
+     - 5.36652
+     - 5.33226
+     - 5.35485
    * - compression
      - ``vmax_v``
      - at most 5.5
-     - 5.37251
-     - 5.37651
-     - 5.3534
-     - 5.36571
-     - 5.34092
-     - 5.35483
+     - 5.45611
+     - 5.35196
+     - 5.3424
+     - 5.36652
+     - 5.33226
+     - 5.35485
    * - compression
-     - ``poly_substrate_v``
+     - ``substrate_v``
      -
-     - 6.79484
-     - 6.48724
-     - 6.53743
-     - 6.5667
-     - 6.5175
-     - 6.49218
+     - 6.82999
+     - 6.51383
+     - 6.53874
+     - 6.62815
+     - 6.51724
+     - 6.49167
    * - switch_op
      - ``ron_ohm``
      -
-     - 3.69209
-     - 4.97439
-     - 4.24811
-     - 4.50496
-     - 3.51524
-     - 3.69229
+     - 2.30713
+     - 3.10811
+     - 2.65454
+     - 2.81483
+     - 2.19661
+     - 2.30721
    * - pump, vref=1.176
      - ``vpump_v``
      -
@@ -580,18 +588,19 @@ Misses and failures
 -------------------
 
 Every one of the 30 runs exited with status 0, and no gating row was missed at any crossing. The
-kept trim codes lie between 3 and 6, inside the range. The only miss is the isolation stretch row
-(at least 25 dB, gates nothing), at every crossing: 22.20 dB at ff_hot_3v0, 22.90 dB at
-ss_passives_low, 23.85 dB at ff_passives_high, 24.54 dB at fs_cold, 24.87 dB at ss_cold_3v6 and
-24.92 dB at sf_cold. The rf log gives the worst figure over the band and names no device.
+kept trim codes lie between 2 and 6, inside the range. The isolation stretch row (at least
+25 dB) is met at every crossing, the least being 26.10 dB at ff_hot_3v0. At ss_cold_3v6 the
+compression sweep reached 30 dBm with 0.989 dB of compression, so its ``p1db_dbm`` is the end of
+the sweep, not a found figure.
 
 Closest margins
 ---------------
 
-* ``compression.vmax_v`` is highest at ff_hot_3v0, 5.377 V against 5.5 V, on the RX switch's
-  drain island to its inner gate (VPUMP plus the on switch's drain swing), as at most crossings.
-  At ss_cold_3v6 the worst pair is the TX switch's source island to its inner gate (5.373 V), and
-  at fs_cold a gate of trim bit 0 to its p-well (5.355 V).
+* ``compression.vmax_v`` is highest at ss_cold_3v6, 5.456 V against 5.5 V and over the design's
+  own 5.4 V target, on the TX switch's source island to its inner gate. The peak comes in the
+  first cycle after the bench starts the 18 dBm tone at full amplitude; from 2 ns on the pair
+  stays under 5.23 V. The safe input there is 18.2 dBm. At every other crossing the largest pair
+  is a trim bit's, at most 5.367 V (ss_passives_low).
 * ``pump.vpump_low_v`` at ff_hot_3v0 with VREF 1.176 V is 4.838 V against 4.80 V (38 mV),
   without mismatch.
 * ``pump.vpump_high_v`` is highest at ss_cold_3v6 with VREF 1.224 V, 5.136 V against 5.25 V
@@ -603,6 +612,6 @@ Netlists used
 -------------
 
 Every run of the set used the same netlists. A first run with the drawn cells' schematics kept
-trim code 7, the end of the range, at every crossing, because C2 is sized for the capacitance
-that the drawn cells add at each port. The set therefore runs on the extracted core, as
+trim code 7, the end of the range, at every crossing, because the port side is sized for the
+capacitance that the drawn cells add at each port. The set therefore runs on the extracted core, as
 sign-off does.

@@ -8,6 +8,7 @@ from results_table import CORNERS, result_rows
 
 DATASHEET = Path("doc/datasheet.rst")
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
+SAFE_PAIR = re.compile(r"^safe input set by (\S+) to (\S+)$", re.MULTILINE)
 UNTRIMMED = (("il_tx", "insertion loss TX to ANT", "dB"), ("il_rx", "insertion loss ANT to RX", "dB"),
              ("iso", "isolation, worst in band", "dB"), ("rl_ant_tx", "ANT return loss, transmit", "dB"),
              ("rl_ant_rx", "ANT return loss, receive", "dB"))
@@ -42,10 +43,13 @@ def results(out, run):
     return lines + list_table(["Row", "Limit", *CORNERS, "Source", "Status"], body)
 
 
-def rf_figures(out, corner):
-    log = Path(out) / "spec" / "rf" / corner / "command.log"
+def bench_log(out, bench, corner):
+    return (Path(out) / "spec" / bench / corner / "command.log").read_text()
+
+
+def bench_figures(out, bench, corner):
     found = {}
-    for line in log.read_text().splitlines():
+    for line in bench_log(out, bench, corner).splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
@@ -53,7 +57,7 @@ def rf_figures(out, corner):
 
 
 def untrimmed(out, run):
-    figures = {corner: rf_figures(out, corner) for corner in CORNERS}
+    figures = {corner: bench_figures(out, "rf", corner) for corner in CORNERS}
     body = []
     for key, name, unit in UNTRIMMED:
         cells = []
@@ -72,6 +76,24 @@ def untrimmed(out, run):
     lines = [f"Trimmed and untrimmed (code 4 in both banks) figures of the rf bench, as trimmed / "
              f"untrimmed, from ``{run}``, drawn core extracted.", ""]
     return lines + list_table(["Figure", *CORNERS], body)
+
+
+def large_signal(out, run):
+    body = {"p1db": [], "safe": [], "pair": []}
+    for corner in CORNERS:
+        figures = bench_figures(out, "compression", corner)
+        pair = SAFE_PAIR.search(bench_log(out, "compression", corner))
+        if "p1db_dbm" not in figures or "safe_input_dbm" not in figures or pair is None:
+            raise SystemExit(f"compression at {corner}: no p1db_dbm, safe_input_dbm or safe-input pair")
+        body["p1db"].append(f"{figures['p1db_dbm']:.1f}")
+        body["safe"].append(f"{figures['safe_input_dbm']:.1f}")
+        body["pair"].append(f"``{pair.group(1)}`` to ``{pair.group(2)}``")
+    lines = [f"Input P1dB at VPUMP 4.80 V and the safe input (the available power at which the largest "
+             f"pair of any device reaches 5.5 V with VPUMP at 5.25 V) from the compression bench of "
+             f"``{run}``, drawn core extracted.", ""]
+    return lines + list_table(["Figure", *CORNERS], [["input P1dB (dBm)"] + body["p1db"],
+                                                     ["safe input (dBm)"] + body["safe"],
+                                                     ["pair that sets it"] + body["pair"]])
 
 
 def curves(run):
@@ -94,6 +116,7 @@ def main(out, run):
     text = DATASHEET.read_text()
     text = replace(text, "results", results(out, run))
     text = replace(text, "untrimmed", untrimmed(out, run))
+    text = replace(text, "large signal", large_signal(out, run))
     text = replace(text, "figures", curves(run))
     DATASHEET.write_text(text)
 

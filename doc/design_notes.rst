@@ -138,7 +138,8 @@ run only under its own units. A first placement with full-length buses gave +6.4
 With both cells extracted, the extra capacitance at each port moved the kept code at tt from 5 to
 0, the end of the range. C2 went from 0.42 pF (14.5 um) to 0.30 pF (12 um), after which the
 kept codes are 4 at tt, 6 at ss_cold, 1 at ss_hot and 3 at ff_hot (11 um gave 7 at ss_cold and
-13 um gave 0 at ss_hot).
+13 um gave 0 at ss_hot). With the 640 um switch the extracted cell reads 822 fs at tt against
+462 fs on the schematic, and C2 is gone (Isolation of 25 dB below).
 The limits of the two block rows were set from the extracted figures with the margins stated in
 the configurations; they guard the drawn cells against later changes and are not the
 specification's.
@@ -146,6 +147,183 @@ specification's.
 Magic also adds each MIM's top-plate overlap as wiring capacitance, about 6 % of the MIM, which is
 most likely counted a second time. It raises the extracted least step by about 3 fF and is left
 as extracted.
+
+Isolation of 25 dB
+------------------
+In transmit the on RX switch shorts its drain island through Cs, and the quarter wave turns that
+short into the RX port's voltage, so isolation follows the shunt path's impedance: R_on, the
+metal of the drain and source runs, Cs and the path's inductance. At 400 um the extracted core
+read 21.75 dB at ss_hot. The switch is now 640 um wide, and the network carries the loads that
+the kit's models and the capacitance-only extraction leave out.
+
+**Estimated loads.** ``rf_core`` gives each of them beside the ANT wire load, with its arithmetic
+in a comment: the bottom plates of Cin and Cser (Magic's sky130A metal3 values, 12.37 aF/um2 and
+40.99 aF/um; every other MIM has its bottom plate on VSS), the resistance of the drain and source
+runs from the drawn fingers, straps and the met4 runs to Cin and Cs, and the shunt path's
+inductance from its length and the ground return. We first added them to the 400 um circuit and
+changed nothing else (Cin's plate was then 140 fF, r_drain 0.25 Ohm and r_source 0.24 Ohm with
+the strap fed at one end, l_shunt 0.05 nH). The rf bench on the extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loss before (dB)
+     - Loss with the loads (dB)
+     - Isolation before (dB)
+     - Isolation with the loads (dB)
+     - Kept code before, after
+   * - tt
+     - 1.363
+     - 1.426
+     - 23.40
+     - 22.91
+     - 4, 3
+   * - ss_cold
+     - 1.402
+     - 1.496
+     - 24.91
+     - 24.32
+     - 6, 5
+   * - ss_hot
+     - 1.366
+     - 1.392
+     - 21.75
+     - 21.33
+     - 1, 0
+   * - ff_hot
+     - 1.391
+     - 1.421
+     - 22.26
+     - 21.83
+     - 3, 1
+
+So the loads cost 0.03 to 0.09 dB of loss and about 0.5 dB of isolation, and ss_hot's kept code
+fell to 0, the end of the range.
+
+**Width.** The switch was widened with Cin halved to 10 pF (its plate falls to 74 fF), the
+inductor from 3.80 to 4.0 nH for Cin's extra 3.3 Ohm, and the bootstrap capacitors scaled with
+the width (C_DG 60 to 96 fF, C_DB 65 to 104 fF). The first trial at 640 um with C1 unchanged read
+28.99 dB and 1.46 dB at ss_cold and 25.68 dB at ss_hot, with the kept codes 6 at ss_cold and 0
+at ss_hot. The loss at ss_cold came from ANT: Cser's plates add 0.15 pF there, and ss_cold's high
+MIMs left the return loss at 13.4 dB. Stepping C1 down lowered the loss at every corner and
+narrowed the spread of the kept codes (the trim search keeps the least loss, and the port side's
+optimum follows ANT's capacitance). With C1 at 0.94 pF (21.5 um) the spread between ss_cold and
+ss_hot is about four codes. C2 then had to go altogether to bring ss_hot's code up to 1: the
+trim bank, the off switch and Cin's plate are the whole port side. The inductor stays at 4.0 nH,
+because 4.1 nH took the loss at ss_cold to 1.31 dB.
+
+The least width was then found at ss_cold and ss_hot with the network above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - ss_cold loss (dB)
+     - ss_cold isolation (dB)
+     - ss_hot loss (dB)
+     - ss_hot isolation (dB)
+   * - 600 um
+     - 1.287
+     - 28.14
+     - 1.267
+     - 25.07
+   * - 640 um
+     - 1.277
+     - 28.62
+     - 1.252
+     - 25.54
+
+600 um meets 25 dB at ss_hot by 0.07 dB, less than any of the estimated loads moves it. At
+640 um the estimated shunt-path inductance is worth 0.48 dB there: with l_shunt at 0 the isolation
+at ss_hot is 25.07 dB, and at 0.1 nH 25.67 dB, because the inductance cancels part of Cs's
+1.1 Ohm. We keep 640 um, so that the isolation does not rest on that estimate.
+
+**Port-side budget.** ``make budget`` runs ``benches/port_budget.py`` at the four sign-off
+corners: it measures each port-side element at the kept code at 2.45 GHz and steps an ideal
+capacitor on TX from -400 to +400 fF in an .ac run of the whole network. The off switch is the
+extracted cell, so its figure includes its drawn straps; C2 is no longer built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code
+     - Trim bank (fF)
+     - Off switch (fF)
+     - Cin's plate (fF)
+     - Total (fF)
+     - Optimum (fF)
+     - Loss at the total, at the optimum (dB)
+   * - tt
+     - 3
+     - 365
+     - 305
+     - 74
+     - 744
+     - 823
+     - 1.250, 1.245
+   * - ss_cold
+     - 5
+     - 482
+     - 315
+     - 74
+     - 871
+     - 970
+     - 1.277, 1.269
+   * - ss_hot
+     - 1
+     - 283
+     - 304
+     - 74
+     - 661
+     - 718
+     - 1.252, 1.249
+   * - ff_hot
+     - 3
+     - 329
+     - 295
+     - 74
+     - 698
+     - 716
+     - 1.288, 1.288
+
+The optimum lies 0.72 to 0.97 pF, well below the 1.30 pF of a lossless quarter wave, and the
+built total sits 20 to 100 fF under it. The ideal capacitor has no loss, while each trim step
+brings its own series resistance, so the trim search stops a little short of the ideal optimum.
+The loss curve is flat there: 100 fF either side of the optimum costs under 0.01 dB.
+
+**What follows the width.** The largest pair at 18 dBm and VPUMP 5.25 V is 5.34 to 5.37 V over
+the four corners, inside 5.4 V. The gate settling at ss_hot went from 3.82 to 3.92 us in the
+start-up run, inside 4.0 us. The gate drivers are unchanged: each gate is charged through its
+own 40 k R_G, about 60 ns with the 640 um gate, and the driver's 1 k output is 2.5 % of that. The
+islands settle faster than before, since Cin is half as large. shunt_switch's ron_coff row
+follows the new cell (950 fs, with the reason in its configuration), and both planted
+shunt_switch faults were made again on the new lines.
+
+The bottom-plate loads also changed what the stress check saw. The drain island swings to 6.9 V
+against VSS at 18 dBm and ff_hot, and the first compression run counted Cin's plate estimate as a
+device pair. A metal3 plate over field oxide is no device, so the plate estimates are reported
+apart with the poly resistors' substrate capacitance and the wire load (``substrate_v``).
+
+**Large signal.** The compression bench used to stop at 24 dBm and print that as its P1dB. It now
+steps on (6 dB steps above 24 dBm, then one point at the interpolated crossing) until the gain has
+compressed by 1 dB or 30 dBm is reached, and prints the safe input: the power at which the
+largest pair reaches 5.5 V with VPUMP at 5.25 V, interpolated pair by pair because the largest
+pair changes between 18 and 24 dBm. At the four corners the P1dB is 28.4 to 29.1 dBm and the
+safe input 18.7 dBm (ff_hot) to 20.9 dBm (ss_hot). The safe input is set at three corners by the
+off TX switch's source island to its inner gate, which holds VDD plus the gate's bootstrap swing,
+and it peaks in the first cycle after the bench starts the tone at full amplitude: at ff_hot
+5.36 V against 5.24 V from 2 ns on. That start is harsher than a PA's ramp, and we keep it. At the
+crossing ss_cold_3v6 (VDD 3.6 V at -40 C) the same pair reads 5.456 V, over our 5.4 V target and
+inside 5.5 V, with a safe input of 18.2 dBm. Mismatch samples run only the six points they ran
+before and skip both searches, because their row judges only vmax_v.
+
+**The full sweep.** ``make sweep`` runs the rf bench at all 80 combinations of the ends of the
+specification's ranges (doc/sweep.rst). Every gating row and the isolation stretch hold at all
+of them. The kept codes run from 1 to 7: the eight ff and sf corners with low resistors and high
+capacitors keep 7, where the optimum lies near 7.5 and the end of the bank costs under 0.001 dB.
+Holding them inside 1 to 6 would need a coarser step or a fourth bit, so it is listed there.
 
 Mismatch
 --------
@@ -513,7 +691,9 @@ The break now comes 6 cycles after the make and READY 10 cycles after the break,
 18 to 19 cycles. The missions at four corners read 1.9 us from MODE_TX to READY, each with its
 18 dBm burst from the READY edge inside the loss and isolation limits (figures in the README's
 run). The islands' step was run with a short deck on the kit's corner models outside CI, with the
-control inputs driven from 1 k, so the real level shifters add a few nanoseconds.
+control inputs driven from 1 k, so the real level shifters add a few nanoseconds. The table was
+made with Cin at 20 pF. Cin is now 10 pF (Isolation of 25 dB), so the islands hold 80 pF and the
+drain island 20 pF, and the times above are upper bounds.
 
 READY on a short MODE_TX pulse
 ------------------------------
@@ -572,22 +752,30 @@ rules, so there are no separate slow and fast RC corners.
 Behavioural model
 -----------------
 ``model/rf_model.sv`` treats each side of rf_core as a chain of ABCD two-ports from its port to
-ANT: a shunt of C2 and the trim bank, series Cin, a shunt of the switch in series with Cs, and
-series L (with its loss) and Cst. Both sides load ANT together with each side's C1, the 60 fF
-wire and the bleed, and insertion loss, isolation and ANT return loss follow with 50 Ohm on all
-three ports. The on switch is a resistance that follows the gate level as R_series + K / (V -
-V_t), fitted at VDD, 4.80 V and 5.25 V. The off switch is C_off with a parallel loss, and each
-trim code is a capacitance with its own Q at 2.45 GHz. The model bench measures all of these at
-2.45 GHz on the extracted switch and trim bank at the corner's supply and temperature, with the
-kit's well diodes beside them as in the other benches, and compares the model with the trimmed
-transistor .ac. The insertion loss agreed within 0.015 dB at tt, 0.011 dB at ss_cold, 0.014 dB
-at ss_hot and 0.019 dB at ff_hot, isolation within 0.05 dB, and return loss within 0.1 dB
-except near its 37 dB null at ss_hot and ff_hot (0.6 to 0.7 dB).
+ANT: a shunt of the trim bank, series Cin, a shunt at the drain island of Cin's bottom plate
+beside the switch in series with the drain and source runs' resistance, the shunt path's
+inductance and Cs, and series L (with its loss) and Cser. Both sides load ANT together with each
+side's C1 and Cser plate, the 60 fF wire and the bleed, and insertion loss, isolation and ANT
+return loss follow with 50 Ohm on all three ports. The on switch is a resistance that follows the
+gate level as R_series + K / (V - V_t), fitted at VDD, 4.80 V and 5.25 V. The off switch is C_off
+with a parallel loss, and each trim code is a capacitance with its own Q at 2.45 GHz. The model
+bench measures all of these at 2.45 GHz on the extracted switch and trim bank at the corner's
+supply and temperature, with the kit's well diodes beside them as in the other benches, reads
+the estimated loads from rf_core (it stops if rf_core holds an element that the model has no part
+for), and compares the model with the trimmed transistor .ac: the insertion loss at 2.45 GHz
+(row model_agreement) and the isolation at each of the rf run's 17 points over the band (row
+model_isolation_agreement, at most 1 dB, our own). With the 640 um switch the loss agreed within
+0.007 dB at tt, 0.005 dB at ss_cold, 0.007 dB at ss_hot and 0.009 dB at ff_hot, and the isolation
+within 0.021, 0.013, 0.027 and 0.028 dB.
 
-With the planted narrow-switch fault applied to a copy of the tree, the bench at tt measured
-R_on rising from 4.36 to 43.3 Ohm and C_off falling from 199 to 63 fF. The model's insertion
-loss rose from 1.332 to 2.680 dB and the transistors' from 1.317 to 2.680 dB, and both kept code
-7, so the fault moves the model's figure as much as the transistors'.
+The inductance is measured through a 1 Ohm resistor that the bench subtracts again. Probed
+directly across a 0 V source, it made the operating point singular, ngspice fell back to gmin and
+source stepping, and R_off and the trim Q came out about 0.3 % off.
+
+With the planted narrow-switch fault (6 fingers for 64) applied to a copy of the tree, the model
+bench at tt read the model's insertion loss at 2.336 dB and the transistors' at 2.341 dB, against
+1.257 and 1.250 dB, with R_on at 28.8 Ohm and both keeping code 7, so the fault moves the model's
+figure as much as the transistors'.
 
 The pump's approach to its level is not a single exponential, so the bench fits VPUMP just
 before each transfer from VDD to 5.35 V over a 5.4 us transient, within 8 to 25 mV RMS. The

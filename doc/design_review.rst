@@ -208,8 +208,11 @@ part that would cover it is not built yet.
      - The kit's MIM model has no bottom-plate capacitance, so Cin's metal3 plate (about 0.14 pF)
        is missing from the drain island and Cser's (about 0.07 pF) from ANT.
      - serious
-     - Estimated bottom-plate loads in rf_core, Cin halved and the trim centred again.
-     - delivery step 5 (isolation of 25 dB), with the rf rows and kept codes at four corners
+     - Estimated bottom-plate loads in rf_core (74 fF on each drain island and on ANT for each
+       side), Cin halved to 10 pF, C1 and the inductor retuned and C2 removed, so the kept
+       codes are 3, 5, 1 and 3.
+     - the rf rows at every sign-off corner with ``rf.trim_tx_code``; ``make sweep``
+       (doc/sweep.rst) and ``make crossings``; design notes, Isolation of 25 dB
    * - X2
      - With the reservoir on VDD a 0.3 V VDD step up at the top of the window lifts VPUMP to
        about 5.55 V, bled at 29 mV/us, and no bench steps the supply.
@@ -230,8 +233,10 @@ part that would cover it is not built yet.
      - ``compression.p1db_dbm`` prints the top of its sweep, so the stretch row is met by a
        floor, and the safe input is not known.
      - serious
-     - Sweep on to 1 dB of compression or 30 dBm and print the safe input.
-     - delivery step 5
+     - The compression bench sweeps on to 1 dB of compression or 30 dBm and prints the safe
+       input, where the largest pair reaches 5.5 V at VPUMP 5.25 V.
+     - ``compression.p1db_dbm`` (row p1db_stretch) and ``compression.safe_input_dbm`` at every
+       sign-off corner
    * - X5
      - shunt_switch's drain-to-body comment read 0.12 pF for a 5.5 um MIM.
      - lesser
@@ -241,13 +246,13 @@ part that would cover it is not built yet.
      - The four sign-off corners do not hold every rf figure's worst case.
      - lesser
      - The rf bench at every combination of the ends of the ranges, as a recorded make target.
-     - delivery step 5
+     - ``make sweep``, recorded in doc/sweep.rst
    * - X7
      - The same holds for the pump loop's ripple and window, and for the kept trim codes.
      - lesser
      - The pump bench at every combination of the ends of the ranges; the kept codes from the
        rf sweep.
-     - delivery steps 5 and 6
+     - kept codes: ``make sweep`` (doc/sweep.rst); the pump: delivery step 6
    * - Y1
      - The time-step and ordering levers cannot bring the runs to the 12,000 s of CPU first
        budgeted on the slower machine, and later steps add runs with no budget line.
@@ -266,9 +271,10 @@ part that would cover it is not built yet.
      - A switch wide enough for 25 dB plus Cin's plate uses all that C2 and one trim step give
        back, inside a port side whose loss optimum is near 1.0 pF.
      - serious
-     - One port-side budget, Cin halved, the least width that gives 25 dB, bootstrap
-       capacitors scaled with the width.
-     - delivery step 5
+     - One port-side budget, Cin halved, a 640 um switch (600 um meets 25 dB by 0.07 dB),
+       bootstrap capacitors scaled with the width.
+     - ``make budget`` (design notes, Isolation of 25 dB); the rf rows and
+       ``compression.vmax_v`` at every sign-off corner
    * - Y4
      - A reservoir split between VDD and VSS cannot hold the window through a step and keep
        the power-up junctions, and the pump bench's gate load returns to the wrong rail.
@@ -290,22 +296,25 @@ part that would cover it is not built yet.
    * - Y7
      - Two wider gates add about 1.6 pF to what the pump charges at start.
      - lesser
-     - Settling target of 4.0 us with the wider switch.
-     - delivery step 5, row gate_settling
+     - Settling target of 4.0 us with the wider switch; 3.92 us at ss_hot.
+     - ``startup.settle_us`` (row gate_settling) at every sign-off corner
    * - Y8
      - The planted shunt_switch faults patch lines that later steps change.
      - lesser
-     - The narrow-switch patch was made again on the new R_D and R_S lines and is still
-       caught.
-     - ``tests/faults/narrow_switch.patch`` (row insertion_loss_tx) in every sign-off run
+     - Both shunt_switch patches were made again on the 640 um lines and are still caught.
+     - ``tests/faults/narrow_switch.patch`` (row insertion_loss_tx) and
+       ``tests/faults/drain_strap_open.patch`` (LVS) in every sign-off run
    * - Y9
      - Extraction is capacitance only, so strap resistance is not simulated.
      - lesser
-     - A hand estimate of the strap resistance in rf_core.
-     - delivery step 5
+     - Hand estimates of the drain and source runs' resistance and of the shunt path's
+       inductance in rf_core.
+     - the rf rows at every sign-off corner; the inductance's weight in the design notes
+       (Isolation of 25 dB)
    * - Y10
      - The loss target was credited to the bottom plates, and the width trial ran at ss_hot
        while ss_cold is the worst loss corner.
      - lesser
-     - The gain is the width's; the trial runs at ss_cold too.
-     - delivery step 5
+     - The gain is the width's; the trial ran at 600 and 640 um at ss_cold and ss_hot.
+     - the width table in the design notes (Isolation of 25 dB); row insertion_loss_tx at
+       ss_cold

@@ -2,7 +2,7 @@
 
 wendle-switch is a 2.45 GHz transmit/receive switch IP for the radio of an industrial sensor-node
 chip on SKY130 (sky130A). It sits between the on-chip PA, the LNA and the antenna pad. Two lumped
-quarter-wave pi networks meet at ANT, and each ends at its port in a 400 um thick-oxide shunt NMOS
+quarter-wave pi networks meet at ANT, and each ends at its port in a 640 um thick-oxide shunt NMOS
 in deep n-well. In transmit the RX switch is on, and its network turns that short into an open at
 ANT, so the TX network alone loads the antenna. No transistor is in series with the signal. The
 on-gate level of 5.0 V comes from a cross-coupled doubler that a clocked comparator regulates by
@@ -20,7 +20,7 @@ simulates their extracted netlists.
 ```
  TX o--+--Cin--+--L--Cst--+--Cst--L--+--Cin--+--o RX
        |       |          |          |       |
-   C2 + trim  switch   C1 | C1     switch  C2 + trim       (each switch source to VSS through Cs)
+     trim     switch   C1 | C1     switch    trim         (each switch source to VSS through Cs)
                |        ANT o          |
          gate_driver <--- VPUMP ---> gate_driver           (and one for each of the six trim bits)
                             |
@@ -73,8 +73,8 @@ Made by `.ci/run, fresh clone of 5b62772, 2026-12-24`. In the source column, ext
 <!-- end of results -->
 
 Every row that is missed is listed in `signoff/pending`. Every simulation holds the kit's well junctions
-of the drawn core. A P1dB of 24 dBm means that 1 dB of compression was not reached at the top of
-the sweep. The untrimmed figures, the kept trim codes and the mission's burst figures are in each
+of the drawn core. The compression bench sweeps on until 1 dB of compression or 30 dBm, so its
+P1dB is a found figure, and the datasheet gives the safe input beside it. The untrimmed figures, the kept trim codes and the mission's burst figures are in each
 bench's log under `build/signoff/tr_switch/spec/`.
 
 The drawn blocks have their own configurations, each with DRC, LVS, extraction and one row on the
@@ -82,7 +82,7 @@ block alone:
 
 | Configuration | Row | Limit | Purpose |
 |---|---|---|---|
-| `signoff/shunt_switch.toml` | ron_coff | at most 1000 fs | R_on at a 4.80 V gate times C_off at the drain |
+| `signoff/shunt_switch.toml` | ron_coff | at most 950 fs | R_on at a 4.80 V gate times C_off at the drain |
 | `signoff/trim_bank.toml` | least_step | 28 to 56 fF, 8 samples | capacitance added by bit 0 at 2.45 GHz |
 
 Those limits are the project's own, set from the extracted cells with the margins stated in the
@@ -116,11 +116,11 @@ trim_bank (right).
 
 | Block | File | Contents |
 |---|---|---|
-| shunt_switch | `circuits/shunt_switch.spice`, `layout/shunt_switch.tcl` | nfet_g5v0d10v5 W 400 um (40 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 4 k, R_S 1 k; 60 fF drain-gate and 65 fF drain-body bootstrap; body and deep n-well are ports |
+| shunt_switch | `circuits/shunt_switch.spice`, `layout/shunt_switch.tcl` | nfet_g5v0d10v5 W 640 um (64 x 10 um), L 0.5 um; R_G, R_B, R_W 40 k; R_D 4 k, R_S 1 k; 96 fF drain-gate and 104 fF drain-body bootstrap; body and deep n-well are ports |
 | trim_bank | `circuits/trim_bank.spice`, `layout/trim_bank.tcl` | one unit (C_a, 40 um NMOS, C_b, 0.15 pF drain-body bootstrap, its feeds) placed 1, 2 and 4 times; bodies and deep n-wells are ports |
 | well_junction | `circuits/well_junction.spice` | the kit's p-well to deep n-well and deep n-well to substrate diodes of one drawn well, series rs left out |
-| inductor | `circuits/inductor.spice` | 3.80 nH with the series loss of Q = 15 at 2.45 GHz (lumped model, the kit has none) |
-| rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well |
+| inductor | `circuits/inductor.spice` | 4.0 nH with the series loss of Q = 15 at 2.45 GHz (lumped model, the kit has none) |
+| rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well, and estimated loads (MIM bottom plates, shunt-path metal and inductance) |
 | gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter (16 um and 32 um) for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
 | charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
@@ -164,10 +164,12 @@ Two commands on a fresh machine, from the project root:
 `make test` is what `.ci/run` calls after it has checked the machine's tools. It creates a Python
 virtual environment in `.venv` with numpy, scikit-rf and matplotlib (`python/requirements.txt`),
 builds the drawn core with Magic (`make layout`), and runs `signoff run` on every configuration
-in `signoff/`. Three records are kept outside CI: `make crossings` runs the shortest benches at
-the crossings into `doc/crossings.rst`'s table, `make long-stress` holds the 18 dBm stress
-for 1.5 us at ff_hot, and `make calibration` sweeps both trim codes with the behavioural model
-at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
+in `signoff/`. Five records are kept outside CI: `make crossings` runs the shortest benches at
+the crossings into `doc/crossings.rst`'s table, `make sweep` runs the rf bench at every
+combination of the ends of the specification's ranges into `doc/sweep.rst`, `make budget` holds
+each port side's shunt capacitance against the loss optimum (design notes, Isolation of 25 dB),
+`make long-stress` holds the 18 dBm stress for 1.5 us at ff_hot, and `make calibration` sweeps
+both trim codes with the behavioural model at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
 flow on its own, as the flow bench does.
 
 The project needs `signoff`, the sign-off command installed on these machines, along with
@@ -183,11 +185,12 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices |
 | `layout/` | Magic Tcl scripts of the drawn core, and the script that draws their PNGs |
 | `crossings/` | the configuration and script of the crossings, outside CI |
+| `sweep/` | the rf sweep's corner generator, configuration, script and table, and the port-side budget's bench entry, outside CI |
 | `rtl/` | tr_control and its build script for d_cosim |
 | `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
 | `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), the records' `port_budget`, and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
-| `doc/` | datasheet, design review, design notes, crossings, calibration and plots |
+| `doc/` | datasheet, design review, design notes, crossings, sweep, calibration and plots |
