@@ -123,7 +123,8 @@ ramp (row well_junction_forward_powerup). Three attempts are recorded:
    start-up decks at a truncation tolerance of 3 (CI time, below) the stack node of the
    comparator latch's NOR reads 0.52 V at ss_cold in the start-up run (0.45 to 0.52 V over the
    four corners, after the mode-change and start-time changes), and the power-ups 0.39 to
-   0.53 V, each run now in a row of its own.
+   0.53 V, each run now in a row of its own. With the 640 um switch the same node reads 0.55 V at
+   ss_cold (0.45 to 0.55 V) and the power-ups 0.39 to 0.53 V.
 
 The drawn core
 --------------
@@ -203,7 +204,7 @@ fell to 0, the end of the range.
 
 **Width.** The switch was widened with Cin halved to 10 pF (its plate falls to 74 fF), the
 inductor from 3.80 to 4.0 nH for Cin's extra 3.3 Ohm, and the bootstrap capacitors scaled with
-the width (C_DG 60 to 96 fF, C_DB 65 to 104 fF). The first trial at 640 um with C1 unchanged read
+the width (C_DG 60 to 96 fF, C_DB 65 to 104 fF). The first trial at 640 um, with C1 unchanged and C2 cut to 0.21 pF, read
 28.99 dB and 1.46 dB at ss_cold and 25.68 dB at ss_hot, with the kept codes 6 at ss_cold and 0
 at ss_hot. The loss at ss_cold came from ANT: Cser's plates add 0.15 pF there, and ss_cold's high
 MIMs left the return loss at 13.4 dB. Stepping C1 down lowered the loss at every corner and
