@@ -577,6 +577,77 @@ ratio of 0.65) with the same figures, its spec group 997 s and its faults 122 s.
 on the machine during either run, so the two give the spread of one configuration's wall time
 here, 19 to 23 minutes.
 
+The 640 um switch
+~~~~~~~~~~~~~~~~~
+The wider switch brings 64 fingers a device where there were 40, and the compression bench now
+searches on to its P1dB and its safe input (four more transients a nominal corner). Both runs
+below are fresh-clone ``.ci/run`` on one machine (8 cores, AMD EPYC), one after the other, CPU
+sampled as above. The machine was not the one of the table above: the same commit a1930ca took
+896 s there. During the reference's first 20 minutes, single ngspice decks of other work ran
+beside it on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at a1930ca (s)
+     - CPU at 9c9338d (s)
+   * - mission
+     - 3,198
+     - 3,628
+   * - startup
+     - 2,942
+     - 3,344
+   * - pump
+     - 1,340
+     - 1,387
+   * - powerup
+     - 1,165
+     - 1,299
+   * - compression
+     - 477
+     - 680
+   * - model
+     - 207
+     - 213
+   * - faults (tr_switch)
+     - 386
+     - 364
+   * - the rest (rf, flow, blocks, tools)
+     - 264
+     - 325
+   * - sum
+     - 9,979
+     - 11,240
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wall time
+     - a1930ca
+     - 9c9338d
+     - Ratio
+   * - ``.ci/run``
+     - 1,646 s
+     - 1,672 s
+     - 1.02
+   * - tr_switch spec group
+     - 1,407 s
+     - 1,435 s
+     - 1.02
+   * - tr_switch faults
+     - 200 s
+     - 189 s
+     -
+
+So the step costs 13 % more CPU and no wall time that this machine's spread can show. The same
+start-up deck, run alone on both circuits with equal load, took 100.9 s against 95.7 s over the
+same 7,130 accepted time points, and the 10 us power-up 99.5 s against 88.5 s, which is the cost
+of the extra fingers. A first fresh-clone run of 8a914a8 (the same circuits) took 1,617 s on the
+other machine against the 896 s of a1930ca there, with 1.5 to 2 times the CPU a time point in
+every deck, the unchanged pump deck included. It is kept as that machine's spread and not as the
+change's cost, because the pair above, made one after the other, shows none of it.
+
 Two Icarus simulations in one ngspice run
 -----------------------------------------
 The first mission deck ran tr_control and the testbench's radio controller as two d_cosim
