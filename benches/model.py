@@ -369,7 +369,9 @@ def pump_deck(corner):
         "xpump ph1 ph2 pass1 pass2 run vpump vdd 0 charge_pump",
         "* the comparator stays as VPUMP's divider load, its decision unused",
         "xcomp vpump vref sample decision reg_ok high vdd vccd 0 pump_comparator",
-        "cgates vpump 0 10p",
+        "xbleed high vpump vdd 0 pump_bleed",
+        "* the gate drivers' and RF core's load, as on the pump bench",
+        "cgates vpump 0 3.5p",
         "creg reg_ok 0 5f",
         ".control", "set num_threads=1", "set filetype=ascii", f"option temp={corner.temp}",
         f"tran 0.2n {PUMP_STOP} 0 0.5n", "write pump.raw v(vpump)", ".endc", ".end", ""])

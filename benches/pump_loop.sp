@@ -2,7 +2,11 @@ pump_loop: charge pump, clock driver and comparator regulating VPUMP
 .param vdd_level={vdd} vccd_level={vccd}
 
 * supplies, ramped from zero
-vdd VDD_SOURCE 0 pwl(0 0 0.5u {vdd_level})
+* Once regulating, VDD steps 0.3 V away in 1 us and back, inside 3.0 to 3.6 V: up first from
+* 3.3 V and below, down first from 3.6 V.
+.param vdd_step={vdd_level < 3.4 ? 0.3 : -0.3}
+vdd VDD_SOURCE 0 pwl(0 0 0.5u {vdd_level} 7u {vdd_level} 8u {vdd_level + vdd_step}
++ 9u {vdd_level + vdd_step} 10u {vdd_level})
 rdd VDD_SOURCE VDD 1
 vccd VCCD_SOURCE 0 pwl(0 0 0.5u {vccd_level})
 rccd VCCD_SOURCE VCCD 1
@@ -21,10 +25,12 @@ rref VREF_SOURCE VREF 1k
 xdriver CLK RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD 0 clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD 0 charge_pump
 xcomp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD 0 pump_comparator
+xbleed HIGH VPUMP VDD 0 pump_bleed
 
 * loads
-* estimated load of the gate drivers (two switch gates, six trim bits)
-cgates VPUMP 0 10p
+* the gate drivers, switch gates and trim bits at tt's kept codes in transmit, 3.27 pF to VSS and
+* 0.01 pF to VDD (vpump_load bench), and the 0.2 pF of VPUMP wiring
+cgates VPUMP 0 3.5p
 * estimated input of tr_control
 creg REG_OK 0 5f
 
@@ -35,11 +41,13 @@ save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
 + v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
 + v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
-tran 0.2n 7u 0 0.5n
+tran 0.2n 11u 0 0.5n
 
 let run_time = 1.0u
 let final_start = 5.5u
 let final_stop = 7u
+let step_start = 7u
+let step_stop = 11u
 let vdd_final = 0
 meas tran vdd_final avg v(VDD) from=$&final_start to=$&final_stop
 let half = vdd_final / 2
@@ -69,14 +77,26 @@ if vpump_low > 0
   end
 end
 
+* VPUMP through both supply steps
+let step_low = -1
+meas tran step_low min v(VPUMP) from=$&step_start to=$&step_stop
+let step_high = -1
+meas tran step_high max v(VPUMP) from=$&step_start to=$&step_stop
+if step_low > 0
+  if step_high > 0
+    echo step_low_v = $&step_low
+    echo step_high_v = $&step_high
+  end
+end
+
 * settling from RUN into a 2 % band
 if vpump_final > 0
   let band_low = 0.98 * vpump_final
   let band_high = 1.02 * vpump_final
   let enter_time = -1
-  meas tran enter_time when v(VPUMP)=$&band_low cross=last
+  meas tran enter_time when v(VPUMP)=$&band_low cross=last to=$&final_stop
   let exit_time = -1
-  meas tran exit_time when v(VPUMP)=$&band_high cross=last
+  meas tran exit_time when v(VPUMP)=$&band_high cross=last to=$&final_stop
   let settle_time = enter_time
   if exit_time > settle_time
     let settle_time = exit_time
@@ -171,7 +191,7 @@ let forward = max(forward, -v(xdriver.d22))
 * The supply ramp is reported on its own line. Below |Vtp| no device can carry VPUMP
 * along with VDD, so the precharge junction takes the reservoir current there.
 let well_forward = -10
-meas tran well_forward max forward from=$&run_time to=$&final_stop
+meas tran well_forward max forward from=$&run_time to=$&step_stop
 if well_forward > -10
   echo well_forward_v = $&well_forward
 end
