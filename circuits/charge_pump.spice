@@ -5,9 +5,6 @@
 * 0.5 pF each, bottom plates driven by PH1 and PH2
 xcf1 FLY1 PH1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcf2 FLY2 PH2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-* estimated wire load of each fly node
-cw1 FLY1 VSS 10f
-cw2 FLY2 VSS 10f
 
 * charge switches
 * The bodies are tied to VSS and not to VDD. A fly node drops to VPUMP - VDD on every transfer
@@ -36,9 +33,6 @@ xcg2 GATE2 LIFT2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 * keepers restore the idle gate to VPUMP while the other one is low
 xmk1 GATE1 GATE2 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 GATE2 GATE1 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load of each gate node
-cw3 GATE1 VSS 5f
-cw4 GATE2 VSS 5f
 
 * reservoir
 * 35 pF as fourteen 2.5 pF plates; 25 pF gave 2.1 % ripple in the whole circuit at tt, 30 pF 2.05 % at ff_hot
