@@ -14,8 +14,8 @@ res_xhigh_po, and the drain and source islands are biased to VDD while the switc
 off device needs a large negative drain swing before it conducts. Small drain-to-body and
 drain-to-gate capacitors make the floating body and gate follow the drain, because the p-well
 junction would otherwise hold the body back and put more than 5.5 V across the device at 18 dBm.
-The two switches and both trim banks are drawn in Magic, and every bench of the whole switch
-simulates their extracted netlists.
+The two switches, both trim banks and the charge pump are drawn in Magic, and every bench of the
+whole switch simulates their extracted netlists.
 
 ```
  TX o--+--Cin--+--L--Cst--+--Cst--L--+--Cin--+--o RX
@@ -85,9 +85,10 @@ block alone:
 |---|---|---|---|
 | `signoff/shunt_switch.toml` | ron_coff | at most 950 fs | R_on at a 4.80 V gate times C_off at the drain |
 | `signoff/trim_bank.toml` | least_step | 28 to 56 fF, 8 samples | capacitance added by bit 0 at 2.45 GHz |
+| `signoff/charge_pump.toml` | charge_per_transfer | at least 0.55 pC | charge into VPUMP held at 4.80 V, mean of ten transfers |
 
-Those limits are the project's own, set from the extracted cells with the margins stated in the
-configurations. The figures at the crossings of the specification's ranges (slow and cold at
+Those limits are the project's own, set from the extracted cells or, for the charge pump, from
+the schematic's charge that the loop was sized on, with the margins stated in the configurations. The figures at the crossings of the specification's ranges (slow and cold at
 3.6 V, fast and hot at 3.0 V, passives against transistors) are in `doc/crossings.rst`, and the
 design failures met on the way, with their causes, in `doc/design_notes.rst`.
 
@@ -113,6 +114,12 @@ The trimmed S-parameters at tt over 2.40 to 2.48 GHz, from the `rf` bench of the
 The drawn core, from `make layout` and `layout/plot_layout.py`: shunt_switch (left) and
 trim_bank (right).
 
+![charge_pump layout](doc/plots/charge_pump_layout.png)
+
+charge_pump from the same script: the 14 reservoir units on top, the doubler mirrored about its
+centre line below them (fly capacitors at the bottom, then the NMOS, the PMOS in their VPUMP
+n-well, and the gate-boost capacitors), and the precharge on the right.
+
 ## Blocks
 
 | Block | File | Contents |
@@ -124,7 +131,7 @@ trim_bank (right).
 | rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well, and estimated loads (MIM bottom plates, shunt-path metal and inductance) |
 | gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter (16 um and 32 um) for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
-| charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
+| charge_pump | `circuits/charge_pump.spice`, `layout/charge_pump.tcl` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
 | clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
 | pump_comparator | `circuits/pump_comparator.spice` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
