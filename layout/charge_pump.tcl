@@ -173,10 +173,10 @@ cut via1 -0.96 44.35 -0.7 44.75
 rect m2 -1.06 44.3 2.335 44.8
 
 # VPUMP up the axis on met4 to the reservoir
-cut via1 0.2 30.55 0.7 31.0
-cut via2 0.2 30.55 0.7 31.0
-cut via3 0.15 30.5 0.75 31.05
-rect m4 0.0 30.4 0.9 55.5
+cut via1 -0.25 30.55 0.25 31.0
+cut via2 -0.25 30.55 0.25 31.0
+cut via3 -0.3 30.5 0.3 31.05
+rect m4 -0.45 30.4 0.45 55.5
 
 # VDD trunks on met3 from the rail up into the reservoir's bottom plate, with the fly holder
 # sources on the way
@@ -320,22 +320,24 @@ cut via2 48.25 18.65 48.75 19.15
 rect m3 48.0 -3.0 49.0 58.8
 
 # ---------------------------------------------------------------- reservoir
-# 14 units of 25 um in one array, bottom plates joined on met3 (VDD), top plates by a met4 bar
-# along the lower edge (VPUMP)
-# The bar stays 0.8 um clear of the bottom-plate contact strips, as wide met4 must, and a tab
-# under each column of top plates covers the generator's narrow connector to it.
-set res_cx 12.5
-set res_y 58.0
-device xcres $mim $res_cx [expr {$res_y + 26.6}] w 25 l 25 nx 7 ny 2 bconnect 0
-select cell xcres
-lassign [lmap value [box values] {magic::i2u $value}] res_x1 res_y1 res_x2 res_y2
-select clear
-rect m3 $res_x1 [expr {$res_y + 0.6}] $res_x2 [expr {$res_y + 52.6}]
-rect m4 $res_x1 [expr {$res_y - 3.0}] $res_x2 [expr {$res_y - 0.8}]
-for {set column 0} {$column < 7} {incr column} {
-    set x [expr {$res_x1 + 0.395 + $column * 28.06}]
-    rect m4 $x [expr {$res_y - 0.8}] [expr {$x + 24.61}] [expr {$res_y + 1.1}]
+# 14 units of 25 um, ten over the whole block and four beside the precharge, with the bottom
+# plates joined on met3 (VDD) and the top plates on one met4 bar (VPUMP). The bar stays 0.8 um
+# clear of the bottom-plate contact strips, as wide met4 must, and a tab under each column of
+# top plates covers the generator's narrow connector to it.
+proc reservoir {inst columns x1 y1 tab_y1 tab_y2} {
+    set width [expr {$columns * 28.06 - 1.2}]
+    device $inst sky130_fd_pr__cap_mim_m3_1 [expr {$x1 + $width / 2.0}] [expr {$y1 + 26.6}] \
+        w 25 l 25 nx $columns ny 2 bconnect 0
+    rect m3 $x1 [expr {$y1 + 0.6}] [expr {$x1 + $width}] [expr {$y1 + 52.6}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$x1 + 0.395 + $column * 28.06}]
+        rect m4 $x $tab_y1 [expr {$x + 24.61}] $tab_y2
+    }
+    return [expr {$x1 + $width}]
 }
+set res_x2 [reservoir xcres1 5 -24.0 58.0 57.2 59.1]
+rect m4 -24.0 55.0 $res_x2 57.2
+reservoir xcres2 2 49.0 1.6 53.7 55.0
 
 # ---------------------------------------------------------------- ports
 pin PH1 m3 -10.83 -3.0 -8.83 -2.4

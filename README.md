@@ -116,9 +116,10 @@ trim_bank (right).
 
 ![charge_pump layout](doc/plots/charge_pump_layout.png)
 
-charge_pump from the same script: the 14 reservoir units on top, the doubler mirrored about its
-centre line below them (fly capacitors at the bottom, then the NMOS, the PMOS in their VPUMP
-n-well, and the gate-boost capacitors), and the precharge on the right.
+charge_pump from the same script: ten of the 14 reservoir units on top, the doubler mirrored
+about its centre line below them (fly capacitors at the bottom, then the NMOS, the PMOS in their
+VPUMP n-well, and the gate-boost capacitors), the precharge to its right and the other four
+reservoir units beside that.
 
 ## Blocks
 
