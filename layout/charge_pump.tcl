@@ -1,4 +1,4 @@
-# charge_pump: cross-coupled doubler mirrored about x = 0, precharge on the right, reservoir on top
+# charge_pump: cross-coupled doubler mirrored about x = 0, precharge on its right, reservoir around them
 
 proc um {value} {
     return [format "%.3fum" [expr {round($value * 200) / 200.0}]]
@@ -92,6 +92,8 @@ set mim sky130_fd_pr__cap_mim_m3_1
 pair xcf1 xcf2 $mim 9.83 8.1 w 15.8 l 15.8
 
 # cross-coupled NMOS, middle stripe FLY, outer stripes VDD
+# They sit on the substrate inside p-tap rings on the VSS rail, with no deep n-well, so a fly
+# node that dips below VSS finds no n-type collector under it.
 pair xmn1 xmn2 $nfet 5.515 24.0 w 5 l 0.5 nf 2 guard 1 viagb 100
 
 # output PMOS, middle stripe FLY, outer stripes VPUMP
@@ -180,6 +182,8 @@ rect m4 -0.45 30.4 0.45 55.5
 
 # VDD trunks on met3 from the rail up into the reservoir's bottom plate, with the fly holder
 # sources on the way
+# Met3 of another net must keep 2.68 um from every MIM (capm.11), which is what sets the places
+# of these trunks and of the fly spine's lower end.
 twincut via2 11.95 18.85 12.45 19.25
 twin m3 11.7 18.7 12.7 58.8
 twinstripe 9.635 38.05 38.95
