@@ -19,7 +19,7 @@ xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD 0 charge_pump
 
 .control
 set num_threads=1
-save i(vpump) i(vph1) i(vph2)
+save i(vpump) i(vph1)
 tran 0.05n 620n 0 0.2n
 
 * Transfer k starts with its PASS edge at 20 ns + (k - 1) x 50 ns. The first is left out,
