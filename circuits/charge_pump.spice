@@ -35,7 +35,8 @@ xmk1 GATE1 GATE2 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 xmk2 GATE2 GATE1 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reservoir
-* 35 pF as fourteen 2.5 pF plates; 25 pF gave 2.1 % ripple in the whole circuit at tt, 30 pF 2.05 % at ff_hot
+* 17.7 pF as fourteen 25 um plates of 1.27 pF; ten plates gave 2.1 % ripple in the whole circuit
+* at tt, twelve 2.05 % at ff_hot
 * The reservoir returns to VDD, not VSS, so VPUMP follows the supply ramp through it. Returned
 * to VSS it could only be charged through the precharge PMOS's junction, 1 V forward at power-up.
 xcres VPUMP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=14

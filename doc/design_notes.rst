@@ -690,7 +690,7 @@ plate driver's input, not from the plate, removed a near-oscillation when a fly 
 
 Pump well junctions
 -------------------
-The doubler's NMOS p-wells are at VSS and their deep n-well at VDD, so no fly node falls below
+The doubler's NMOS sit in the substrate at VSS with no deep n-well, so no fly node falls below
 its well in regulation (0.17 to 0.25 V of forward bias from RUN onwards in the pump's own bench).
 The supply ramp is covered under power-up junctions above.
 
@@ -703,11 +703,22 @@ design review's 5.3 Ohm stands, so the switch was kept at 400 um.
 Ripple in the whole circuit
 ---------------------------
 The pump's own bench, with a 10 pF estimate of its load, gave 1.2 % ripple at tt. In the whole
-circuit the same pump gave 2.08 % at tt with the 25 pF reservoir, because each output switch
+circuit the same pump gave 2.08 % at tt with a ten-plate reservoir, because each output switch
 opens about 1 ns before its plate rises and VPUMP dips 50 mV into the still-low fly node before
 every transfer. Gating the switch enable with its own plate removed the dip (0.67 %) but gave 62
-transfers for 50 decisions, so it was not kept. The reservoir was raised to 30 pF (1.75 % at
-tt, 2.05 % at ff_hot) and then to 35 pF (1.77 % at ff_hot, settling 2.9 us at ss_cold).
+transfers for 50 decisions, so it was not kept. The reservoir was raised to twelve plates (1.75 %
+at tt, 2.05 % at ff_hot) and then to fourteen (1.77 % at ff_hot, settling 2.9 us at ss_cold).
+
+Reservoir size misstated
+------------------------
+The reservoir's comment, the README and the sizing above gave 2.5 pF a plate and 35 pF in all.
+A 25 um cap_mim_m3_1 plate is 1.27 pF at the kit's 2 fF/um2, so the fourteen plates are 17.7 pF,
+which every bench has simulated all along. The drawing of charge_pump showed it, since its array
+of fourteen 25 um plates measures 15,900 um2 with its wiring. Every figure in these notes and the
+records came from the 17.7 pF circuit; only the words were wrong, and they now give the plates'
+count and their real capacitance. The supply step sees the real value: a VDD step reaches VPUMP
+through 17.7 pF against the 3.5 pF that the gate drivers and RF core put on VSS and the
+pump's own parasitics.
 
 Time reversal in the Icarus shim
 --------------------------------

@@ -132,7 +132,7 @@ reservoir units beside that.
 | rf_core | `circuits/rf_core.spice` | both pi networks, DC blocks, source capacitors, ANT bleed, two switches, two trim banks, the junctions of every drawn well, and estimated loads (MIM bottom plates, shunt-path metal and inductance) |
 | gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter (16 um and 32 um) for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
-| charge_pump | `circuits/charge_pump.spice`, `layout/charge_pump.tcl` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
+| charge_pump | `circuits/charge_pump.spice`, `layout/charge_pump.tcl` | cross-coupled doubler, 2 x 0.5 pF fly, 17.7 pF reservoir returned to VDD, precharge to VDD |
 | clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
 | pump_comparator | `circuits/pump_comparator.spice` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
