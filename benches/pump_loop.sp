@@ -41,6 +41,7 @@ save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
 + v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
 + v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
++ v(HIGH) v(xbleed.highb) v(xbleed.open) v(xbleed.shut) v(xbleed.tap)
 tran 0.2n 11u 0 0.5n
 
 let run_time = 1.0u
@@ -144,6 +145,13 @@ let pair = max(pair, abs(v(VDD) - v(xpump.hold)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.holdb)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.runb)))
 let pair = max(pair, abs(v(xpump.holdb) - v(RUN)))
+let pair = max(pair, abs(v(VPUMP) - v(xbleed.open)))
+let pair = max(pair, abs(v(VPUMP) - v(xbleed.shut)))
+let pair = max(pair, abs(v(xbleed.open) - v(xbleed.shut)))
+let pair = max(pair, abs(v(VPUMP) - v(xbleed.tap)))
+let pair = max(pair, abs(v(xbleed.open) - v(xbleed.tap)))
+let pair = max(pair, abs(v(xbleed.open) - v(HIGH)))
+let pair = max(pair, abs(v(xbleed.shut) - v(xbleed.highb)))
 let vmax = -1
 meas tran vmax max pair
 if vmax > 0
@@ -160,6 +168,11 @@ let forward = max(forward, v(xpump.gate2) - v(VPUMP))
 let forward = max(forward, v(xpump.hold) - v(VPUMP))
 let forward = max(forward, v(xpump.holdb) - v(VPUMP))
 let forward = max(forward, v(VDD) - v(VPUMP))
+let forward = max(forward, v(xbleed.open) - v(VPUMP))
+let forward = max(forward, v(xbleed.shut) - v(VPUMP))
+let forward = max(forward, v(xbleed.tap) - v(VPUMP))
+let forward = max(forward, -v(xbleed.open))
+let forward = max(forward, -v(xbleed.shut))
 let forward = max(forward, -v(xpump.fly1))
 let forward = max(forward, -v(xpump.fly2))
 let forward = max(forward, -v(xpump.hold))

@@ -24,23 +24,25 @@ def includes(corner):
 RAMP = 0.1e-6
 
 
-def supplies(vdd, vccd, vdd_ramp=(0.0, RAMP), vccd_ramp=(0.0, RAMP)):
-    """Supply ramps through the package's estimated 1 Ohm."""
+def supplies(vdd, vccd, vdd_ramp=(0.0, RAMP), vccd_ramp=(0.0, RAMP), vdd_after=()):
+    """Supply ramps through the package's estimated 1 Ohm; vdd_after adds (time, level) points."""
     lines = []
     for name, level, (start, length) in (("vdd", vdd, vdd_ramp), ("vccd", vccd, vccd_ramp)):
-        lines += [f"vs{name} {name}_s 0 pwl(0 0 {start} 0 {start + length} {level})",
-                  f"r{name} {name}_s {name} 1"]
+        points = f"0 0 {start} 0 {start + length} {level}"
+        if name == "vdd":
+            points += "".join(f" {time} {after}" for time, after in vdd_after)
+        lines += [f"vs{name} {name}_s 0 pwl({points})", f"r{name} {name}_s {name} 1"]
     return lines
 
 
-def pins(corner, tx_code, rx_code, vref_at=0.2e-6):
+def pins(corner, tx_code, rx_code, vref_at=0.2e-6, vref=1.2):
     """Clock, VREF and trim pins from the chip's own VCCD logic and bandgap."""
     lines = [
         "vclk clk_s 0 pulse(0 {vccd} 50n 1n 1n 49n 100n)",
         "rclk clk_s clk 1k",
         "* estimated input load of a sky130hd cell",
         "cclk clk 0 2f",
-        f"vvref vref_s 0 pwl(0 0 {vref_at} 0 {vref_at + 0.2e-6} 1.2)",
+        f"vvref vref_s 0 pwl(0 0 {vref_at} 0 {vref_at + 0.2e-6} {vref})",
         "* bandgap output resistance, estimated",
         "rvref vref_s vref 1k",
     ]
@@ -111,10 +113,11 @@ def deck(title, body, control, xtrtol=None):
                       *options, *control, ".endc", ".end", ""])
 
 
-def quiet_body(corner, codes, vdd_ramp=(0.0, RAMP), vccd_ramp=(0.0, RAMP), en_at=1e-6, vref_at=0.2e-6):
+def quiet_body(corner, codes, vdd_ramp=(0.0, RAMP), vccd_ramp=(0.0, RAMP), en_at=1e-6, vref_at=0.2e-6,
+               vref=1.2, vdd_after=()):
     """The whole switch with its RF ports terminated and no signal, enabled in receive at en_at."""
-    return includes(corner) + supplies(corner.vdd, corner.vccd, vdd_ramp, vccd_ramp) + \
-        pins(corner, codes["tx"], codes["rx"], vref_at=vref_at) + logic() + switch(corner) + [
+    return includes(corner) + supplies(corner.vdd, corner.vccd, vdd_ramp, vccd_ramp, vdd_after) + \
+        pins(corner, codes["tx"], codes["rx"], vref_at=vref_at, vref=vref) + logic() + switch(corner) + [
         f"ven en_s 0 pwl(0 0 {en_at} 0 {en_at + 1e-9} {corner.vccd})",
         "ren en_s en 1k",
         "vmode mode_s 0 dc 0",
