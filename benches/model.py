@@ -368,7 +368,7 @@ def pump_deck(corner):
         "xdriver clk run sample sample ph1 ph2 pass1 pass2 vdd 0 clock_driver",
         "xpump ph1 ph2 pass1 pass2 run vpump vdd 0 charge_pump",
         "* the comparator stays as VPUMP's divider load, its decision unused",
-        "xcomp vpump vref sample decision reg_ok vdd vccd 0 pump_comparator",
+        "xcomp vpump vref sample decision reg_ok high vdd vccd 0 pump_comparator",
         "cgates vpump 0 10p",
         "creg reg_ok 0 5f",
         ".control", "set num_threads=1", "set filetype=ascii", f"option temp={corner.temp}",

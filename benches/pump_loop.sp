@@ -20,7 +20,7 @@ rref VREF_SOURCE VREF 1k
 * blocks
 xdriver CLK RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD 0 clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD 0 charge_pump
-xcomp VPUMP VREF SAMPLE PUMP REG_OK VDD VCCD 0 pump_comparator
+xcomp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD 0 pump_comparator
 
 * loads
 * estimated load of the gate drivers (two switch gates, six trim bits)

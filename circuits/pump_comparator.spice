@@ -20,7 +20,7 @@ xmp1 OUT A MID VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xmp2 MID B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends pump_comparator_nor
 
-.subckt pump_comparator VPUMP VREF SAMPLE PUMP REG_OK VDD VCCD VSS
+.subckt pump_comparator VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS
 
 * resistor divider
 * k = 6/25 from 25 equal 200 k segments, 5 MOhm and 1 uA at 5.0 V
@@ -87,9 +87,9 @@ xna DONEA HIGHB VDD VSS pump_comparator_inv
 xreq DONEB HIGHB PUMPB VDD VSS pump_comparator_nand
 xpump PUMPB PUMP VDD VSS pump_comparator_inv
 
-* decision latch, OK high when DIV is above VREF
-xla DONEA OK OKB VDD VSS pump_comparator_nor
-xlb DONEB OKB OK VDD VSS pump_comparator_nor
+* decision latch, HIGH when DIV is above VREF
+xla DONEA HIGH OKB VDD VSS pump_comparator_nor
+xlb DONEB OKB HIGH VDD VSS pump_comparator_nor
 
 * REG_OK onto VCCD
 * thick oxide because the gate swings to VDD

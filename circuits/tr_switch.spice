@@ -18,7 +18,7 @@ xlsr2 TRIM_RX2 CR2 CR2B VCCD VDD VSS level_shifter
 * regulated charge pump
 xclk CLKH RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD VSS clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD VSS charge_pump
-xcmp VPUMP VREF SAMPLE PUMP REG_OK VDD VCCD VSS pump_comparator
+xcmp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS pump_comparator
 * estimated wire load, VPUMP routing to the eight drivers
 cwvp VPUMP VSS 200f
 
