@@ -26,7 +26,7 @@ build/rtl/mission_top.vvp: benches/mission_top.sv benches/mission_stimulus.sv rt
 
 # the drawn core, from the Magic scripts under layout/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := shunt_switch trim_bank
+LAYOUTS := shunt_switch trim_bank pump_comparator
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -24,31 +24,33 @@ xmp2 MID B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 
 * resistor divider
 * k = 6/25 from 25 equal 200 k segments, 5 MOhm and 1 uA at 5.0 V
-xrt1 VPUMP T1 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt3 T2 T3 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt4 T3 T4 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt5 T4 T5 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt6 T5 T6 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt7 T6 T7 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt8 T7 T8 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt9 T8 T9 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt10 T9 T10 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt11 T10 T11 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt12 T11 T12 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt13 T12 T13 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt14 T13 T14 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt15 T14 T15 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt16 T15 T16 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt17 T16 T17 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt18 T17 T18 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrt19 T18 DIV VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb1 DIV B1 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb2 B1 B2 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb3 B2 B3 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb4 B3 B4 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb5 B4 B5 VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
-xrb6 B5 VSS VSS sky130_fd_pr__res_xhigh_po w=0.5 l=43.1
+* 0.69 um is the narrowest drawn res_xhigh_po width above the first estimate's 0.5 um (the kit
+* draws 0.35, 0.69, 1.41, 2.85 and 5.73 um), and 63.4 um keeps each segment at 200 k
+xrt1 VPUMP T1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt2 T1 T2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt3 T2 T3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt4 T3 T4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt5 T4 T5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt6 T5 T6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt7 T6 T7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt8 T7 T8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt9 T8 T9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt10 T9 T10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt11 T10 T11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt12 T11 T12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt13 T12 T13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt14 T13 T14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt15 T14 T15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt16 T15 T16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt17 T16 T17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt18 T17 T18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrt19 T18 DIV VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb1 DIV B1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb2 B1 B2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb3 B2 B3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb4 B3 B4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb5 B4 B5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+xrb6 B5 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
 
 * capacitive divider
 * the same 6/25 ratio from 63 fF units, so a transfer step reaches DIV at once and not
