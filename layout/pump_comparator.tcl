@@ -86,27 +86,38 @@ proc ring_width {nf l} {
     return [expr {1.34 + $nf * ($l + 0.29)}]
 }
 
-# stubs from a channel's terminals to its tracks, and the tracks over to the trunks
+# Stubs go to the first track of their net; a later track of the same net is a shield. Every
+# track runs from the channel's first terminal to the last trunk, so tracks of a pair have one
+# length, and each track meets every trunk of its net.
 proc channel {name tracks base step} {
-    global terms trunk_x trunk_y
+    global terms trunks trunk_right track_y
     set index 0
     foreach net $tracks {
-        set y($net) [expr {$base + $index * $step}]
+        set y [expr {$base + $index * $step}]
+        if {![info exists first($net)]} {
+            set first($net) $y
+        }
+        lappend rows [list $net $y]
         incr index
     }
+    set left 1e9
     foreach term $terms($name) {
         lassign $term net x from
-        set to $y($net)
+        set to $first($net)
         rect m2 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
         cut via2 $x $to
-        lappend reach($net) $x
+        set left [expr {min($left, $x)}]
     }
-    foreach net $tracks {
-        set left [expr {min([tcl::mathfunc::min {*}$reach($net)], $trunk_x($net)) - 0.26}]
-        set right [expr {max([tcl::mathfunc::max {*}$reach($net)], $trunk_x($net)) + 0.26}]
-        rect m3 $left [expr {$y($net) - 0.2}] $right [expr {$y($net) + 0.2}]
-        cut via3 $trunk_x($net) $y($net)
-        lappend trunk_y($net) $y($net)
+    foreach row $rows {
+        lassign $row net y
+        rect m3 [expr {$left - 0.26}] [expr {$y - 0.2}] [expr {$trunk_right + 0.26}] [expr {$y + 0.2}]
+        foreach trunk $trunks {
+            lassign $trunk trunk_net x
+            if {$trunk_net eq $net} {
+                cut via3 $x $y
+            }
+        }
+        lappend track_y $y
     }
 }
 
@@ -125,8 +136,17 @@ snap internal
 # NMOS row over its gate channel, then its strip channel, the PMOS gate channel, the PMOS row
 # and its strip channel. Rings that abut break Magic's subcell overlap rule, so they stand
 # 0.6 um apart, close enough for their thick-oxide and n-well layers to merge.
-set n_y 11.2
-set p_y 38.4
+# The latch nodes and X and Y run between supply shields, so each of a pair sees the same
+# neighbours. Tracks are listed from the row outwards.
+set ngate {DIV VREF VSS OUTA VSS OUTB VSS SAMPLE TAIL DONEA DONEB HIGHB PUMPB HIGH OKB}
+set nstrip {VSS X VSS Y VSS OUTA VSS OUTB VSS TAIL DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK}
+set pgate {VDD OUTA VDD OUTB VDD SAMPLE VCCD DONEA DONEB HIGHB PUMPB HIGH OKB}
+set pstrip {VDD X VDD Y VDD OUTA VDD OUTB VDD VCCD DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK}
+set n_y [expr {1.6 + ([llength $ngate] - 1) * $track_pitch}]
+set nstrip_base [expr {$n_y + $pair_w + 1.62 + 1.0}]
+set nstrip_top [expr {$nstrip_base + ([llength $nstrip] - 1) * $track_pitch}]
+set p_y [expr {$nstrip_top + 2.0 + ([llength $pgate] - 1) * $track_pitch}]
+set pstrip_base [expr {$p_y + $latch_w + 1.67 + 1.0}]
 
 # The input pair is one row of fingers: dummy, DIV DIV VREF VREF VREF VREF DIV DIV, dummy, so
 # both devices have their centroid at the middle finger and X and Y two drain strips each.
@@ -171,26 +191,28 @@ set x [fet xmpo pfet 2 0.5 {OKB} {REG_OK VCCD} [expr {$x + 4.0}] $p_y pgate pstr
 set p_right $x
 
 # ---------------------------------------------------------------- trunks
+# met4, one a net, with X, Y and the latch nodes between supply trunks
 set trunk_left [expr {max($n_right, $p_right) + 2.0}]
+set trunks {}
 set index 0
-foreach net {VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS DIV TAIL X Y OUTA OUTB DONEA DONEB
-        HIGHB PUMPB OKB} {
-    set trunk_x($net) [expr {$trunk_left + $index * $trunk_pitch}]
+foreach net {VREF SAMPLE PUMP REG_OK HIGH DONEA DONEB HIGHB PUMPB OKB TAIL VCCD DIV VSS X VDD Y
+        VSS OUTA VDD OUTB VSS} {
+    set x [expr {$trunk_left + $index * $trunk_pitch}]
+    lappend trunks [list $net $x]
+    if {![info exists trunk_x($net)]} {
+        set trunk_x($net) $x
+    }
     incr index
 }
-set trunk_right [expr {$trunk_left + ($index - 1) * $trunk_pitch}]
+set trunk_right $x
 
-set row_top [expr {$n_y + $pair_w + 1.62 + 1.0}]
-channel ngate {DIV VREF TAIL OUTA OUTB SAMPLE VSS DONEA DONEB HIGHB PUMPB HIGH OKB} \
-    [expr {$n_y - 1.2}] -$track_pitch
-channel nstrip {X Y TAIL OUTA OUTB VSS DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK} \
-    $row_top $track_pitch
-channel pgate {OUTA OUTB SAMPLE VDD VCCD DONEA DONEB HIGHB PUMPB HIGH OKB} \
-    [expr {$p_y - 1.2}] -$track_pitch
-set row_top [expr {$p_y + $latch_w + 1.67 + 1.0}]
-channel pstrip {X Y OUTA OUTB VDD VCCD DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK} \
-    $row_top $track_pitch
-set transistor_top [expr {$row_top + 13 * $track_pitch + 0.5}]
+channel ngate $ngate [expr {$n_y - 1.2}] -$track_pitch
+channel nstrip $nstrip $nstrip_base $track_pitch
+channel pgate $pgate [expr {$p_y - 1.2}] -$track_pitch
+channel pstrip $pstrip $pstrip_base $track_pitch
+set track_low [expr {[tcl::mathfunc::min {*}$track_y] - 0.25}]
+set track_high [expr {[tcl::mathfunc::max {*}$track_y] + 0.25}]
+set transistor_top [expr {$track_high + 0.5}]
 
 # ---------------------------------------------------------------- capacitor array
 # One 5.6 um unit in a 7 x 7 array: xct (t, 6), xcb (b, 19), xcr (r, 19) and shorted dummies
@@ -353,16 +375,18 @@ foreach net {DIV VREF VSS} {
         [expr {$collector_x($net) + 0.25}] [expr {$strap_y + 0.2}]
     cut via3 $trunk_x($net) $strap_y
     cut via3 $collector_x($net) $strap_y
-    lappend trunk_y($net) $strap_y
+    set strap_top($net) [expr {$strap_y + 0.25}]
     lappend collector_y($net) $strap_y
     set strap_y [expr {$strap_y + 1.2}]
 }
 
-foreach net [array names trunk_y] {
-    set low [expr {[tcl::mathfunc::min {*}$trunk_y($net)] - 0.25}]
-    set high [expr {[tcl::mathfunc::max {*}$trunk_y($net)] + 0.25}]
-    rect m4 [expr {$trunk_x($net) - 0.25}] $low [expr {$trunk_x($net) + 0.25}] $high
-    set trunk_low($net) $low
+foreach trunk $trunks {
+    lassign $trunk net x
+    set high $track_high
+    if {[info exists strap_top($net)]} {
+        set high $strap_top($net)
+    }
+    rect m4 [expr {$x - 0.25}] $track_low [expr {$x + 0.25}] $high
 }
 foreach net $lanes {
     set low [expr {[tcl::mathfunc::min {*}$collector_y($net)] - 0.25}]
@@ -373,9 +397,9 @@ foreach net $lanes {
 
 # ---------------------------------------------------------------- ports
 proc trunk_pin {name} {
-    global trunk_x trunk_low
+    global trunk_x track_low
     set x $trunk_x($name)
-    pin $name metal4 [expr {$x - 0.25}] $trunk_low($name) [expr {$x + 0.25}] [expr {$trunk_low($name) + 1.0}]
+    pin $name metal4 [expr {$x - 0.25}] $track_low [expr {$x + 0.25}] [expr {$track_low + 1.0}]
 }
 set x $collector_x(VPUMP)
 pin VPUMP metal4 [expr {$x - 0.25}] $collector_low(VPUMP) [expr {$x + 0.25}] [expr {$collector_low(VPUMP) + 1.0}]
@@ -383,7 +407,7 @@ foreach net {VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS} {
     trunk_pin $net
 }
 set x $trunk_x(DIV)
-box [um [expr {$x - 0.25}]] [um $trunk_low(DIV)] [um [expr {$x + 0.25}]] [um [expr {$trunk_low(DIV) + 1.0}]]
+box [um [expr {$x - 0.25}]] [um $track_low] [um [expr {$x + 0.25}]] [um [expr {$track_low + 1.0}]]
 label DIV c metal4
 
 select top cell
