@@ -28,8 +28,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # a square contact centred on (x, y), with its two metals grown round it
 proc cut {type x y} {
-    lassign [dict get {viali {0.17 0.05 li m1} via1 {0.26 0.1 m1 m2} via2 {0.32 0.05 m2 m3}
-        via3 {0.4 0.05 m3 m4}} $type] size margin lower upper
+    lassign [dict get {via1 {0.26 0.1 m1 m2} via2 {0.32 0.05 m2 m3} via3 {0.4 0.05 m3 m4}} \
+        $type] size margin lower upper
     set half [expr {$size / 2.0}]
     set outer [expr {$half + $margin}]
     foreach metal [list $lower $upper] {
@@ -191,12 +191,13 @@ set x [fet xmpo pfet 2 0.5 {OKB} {REG_OK VCCD} [expr {$x + 4.0}] $p_y pgate pstr
 set p_right $x
 
 # ---------------------------------------------------------------- trunks
-# met4, one a net, with X, Y and the latch nodes between supply trunks
+# met4, one a net, with the inputs, X, Y and the latch nodes between supply trunks. A SAMPLE
+# trunk beside VREF's kicked it by about 15 mV at every evaluation.
 set trunk_left [expr {max($n_right, $p_right) + 2.0}]
 set trunks {}
 set index 0
-foreach net {VREF SAMPLE PUMP REG_OK HIGH DONEA DONEB HIGHB PUMPB OKB TAIL VCCD DIV VSS X VDD Y
-        VSS OUTA VDD OUTB VSS} {
+foreach net {SAMPLE PUMP REG_OK HIGH DONEA DONEB HIGHB PUMPB OKB TAIL VDD VREF VCCD DIV VSS X VDD
+        Y VSS OUTA VDD OUTB VSS} {
     set x [expr {$trunk_left + $index * $trunk_pitch}]
     lappend trunks [list $net $x]
     if {![info exists trunk_x($net)]} {
@@ -235,7 +236,7 @@ set bottom_net {t DIV b VSS r VSS d VSS}
 # above it; both reach met2 lanes in the gaps between rows. Metal3 that is not a plate must
 # keep 1.34 um from every MIM (capm.11), which sets the gaps.
 set collector_x0 [expr {$trunk_right + 2.0}]
-set lanes {VSS DIV VREF VPUMP}
+set lanes {VSS DIV VPUMP VREF}
 set index 0
 foreach net $lanes {
     set collector_x($net) [expr {$collector_x0 + (3 - $index) * $trunk_pitch}]
@@ -289,7 +290,7 @@ set res_top [expr {$res_y + $res_l + 5.29}]
 set bottom_pad [expr {$res_y + 1.0}]
 set top_pad [expr {$res_top - 1.0}]
 
-proc res_x {place} {
+proc segment_x {place} {
     global res_x res_pitch
     return [expr {$res_x + 0.91 + $place * $res_pitch}]
 }
@@ -297,7 +298,7 @@ proc res_x {place} {
 # an end of a segment down or up on met1 to a met2 track
 proc res_end {place end y} {
     global bottom_pad top_pad
-    set x [res_x $place]
+    set x [segment_x $place]
     set pad [expr {$end eq "bottom" ? $bottom_pad : $top_pad}]
     rect m1 [expr {$x - 0.13}] [expr {min($pad, $y)}] [expr {$x + 0.13}] [expr {max($pad, $y)}]
     cut via1 $x $y
@@ -313,10 +314,10 @@ for {set place 1} {$place <= 25} {incr place} {
         lappend t_places $place
     }
 }
-foreach {chain first inner outer} [list $t_places bottom 0.7 0.7 $b_places top 1.6 1.6] {
+foreach {chain first offset} [list $t_places bottom 0.7 $b_places top 1.6] {
     set end $first
     for {set link 0} {$link < [llength $chain] - 1} {incr link} {
-        set y [expr {$end eq "bottom" ? $res_y - $inner : $res_top + $outer}]
+        set y [expr {$end eq "bottom" ? $res_y - $offset : $res_top + $offset}]
         set x1 [res_end [lindex $chain $link] $end $y]
         set x2 [res_end [lindex $chain [expr {$link + 1}]] $end $y]
         rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
@@ -346,8 +347,8 @@ lappend lane_reach(0,VPUMP) $riser_x
 
 # dummies: both ends onto the tap ring
 foreach place {0 26} {
-    set x [res_x $place]
-    set ring [expr {$place == 0 ? $res_x : $res_x + 32.24}]
+    set x [segment_x $place]
+    set ring [expr {$place == 0 ? $res_x : $res_x + 2 * 0.565 + 27 * 0.69 + 26 * 0.48}]
     foreach y [list [expr {$res_y + 0.665}] [expr {$res_top - 2.625}]] {
         rect li [expr {min($x, $ring)}] $y [expr {max($x, $ring)}] [expr {$y + 1.9}]
     }
