@@ -14,8 +14,8 @@ res_xhigh_po, and the drain and source islands are biased to VDD while the switc
 off device needs a large negative drain swing before it conducts. Small drain-to-body and
 drain-to-gate capacitors make the floating body and gate follow the drain, because the p-well
 junction would otherwise hold the body back and put more than 5.5 V across the device at 18 dBm.
-The two switches and both trim banks are drawn in Magic, and every bench of the whole switch
-simulates their extracted netlists.
+The two switches, both trim banks and the pump comparator are drawn in Magic, and every bench of
+the whole switch simulates their extracted netlists.
 
 ```
  TX o--+--Cin--+--L--Cst--+--Cst--L--+--Cin--+--o RX
@@ -85,6 +85,7 @@ block alone:
 |---|---|---|---|
 | `signoff/shunt_switch.toml` | ron_coff | at most 950 fs | R_on at a 4.80 V gate times C_off at the drain |
 | `signoff/trim_bank.toml` | least_step | 28 to 56 fF, 8 samples | capacitance added by bit 0 at 2.45 GHz |
+| `signoff/pump_comparator.toml` | input_offset | -15 to 15 mV, 8 samples | 6/25 of VPUMP at the trip point less VREF |
 
 Those limits are the project's own, set from the extracted cells with the margins stated in the
 configurations. The figures at the crossings of the specification's ranges (slow and cold at
@@ -110,8 +111,10 @@ The trimmed S-parameters at tt over 2.40 to 2.48 GHz, from the `rf` bench of the
 
 ![shunt_switch layout](doc/plots/shunt_switch_layout.png) ![trim_bank layout](doc/plots/trim_bank_layout.png)
 
-The drawn core, from `make layout` and `layout/plot_layout.py`: shunt_switch (left) and
-trim_bank (right).
+![pump_comparator layout](doc/plots/pump_comparator_layout.png)
+
+The drawn blocks, from `make layout` and `layout/plot_layout.py`: shunt_switch (left), trim_bank
+(right) and pump_comparator (below).
 
 ## Blocks
 
@@ -126,7 +129,7 @@ trim_bank (right).
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
 | charge_pump | `circuits/charge_pump.spice` | cross-coupled doubler, 2 x 0.5 pF fly, 35 pF reservoir returned to VDD, precharge to VDD |
 | clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
-| pump_comparator | `circuits/pump_comparator.spice` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD |
+| pump_comparator | `circuits/pump_comparator.spice`, `layout/pump_comparator.tcl` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD, the decision latch as HIGH |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
 | tr_switch | `circuits/tr_switch.spice` | the whole IP below tr_control, which the testbenches run in d_cosim with Icarus |
 | tr_switch_model | `model/tr_switch_model.sv`, `model/pump_model.sv`, `model/rf_model.sv` | real-number SystemVerilog model of the whole IP for the radio's testbench: tr_control's RTL, the pump's approach to its level with one transfer a low decision, and both pi networks as two-port matrices |
@@ -190,7 +193,7 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `rtl/` | tr_control and its build script for d_cosim |
 | `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
 | `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), the records' `port_budget`, and the drawn blocks' `ron_coff` and `trim_step`; the `flow` bench is `flow/run.sh` |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), the records' `port_budget`, and the drawn blocks' `ron_coff`, `trim_step` and `comparator_offset`; the `flow` bench is `flow/run.sh` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
