@@ -11,6 +11,10 @@ xmn2 OPEN HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xmn3 SHUT HIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 OPEN SHUT VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmp3 SHUT OPEN VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* 18 fF on each output: a falling HIGH kicked OPEN 0.3 V below VSS through the pull-down's
+* gate-drain overlap, 5.55 V from VPUMP in the whole circuit at ss_cold
+xcopen OPEN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcshut SHUT VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * discharge path
 * 600 k (three of the divider's 200 k segments) takes 2.8 uA at VPUMP - VDD = 1.7 V, 0.14 pC

@@ -24,6 +24,7 @@ CURVES = (
     ("shunt_switch_layout.png", "shunt_switch as drawn by make layout, plotted by layout/plot_layout.py."),
     ("trim_bank_layout.png", "trim_bank as drawn by make layout, plotted by layout/plot_layout.py."),
     ("charge_pump_layout.png", "charge_pump as drawn by make layout, plotted by layout/plot_layout.py."),
+    ("pump_comparator_layout.png", "pump_comparator as drawn by make layout, plotted by layout/plot_layout.py."),
 )
 
 
@@ -38,8 +39,8 @@ def list_table(header, body):
 def results(out, run):
     body = result_rows(Path(out) / "spec" / "values.csv")
     lines = [f"Made by ``{run}``. Extracted core means that the bench simulated shunt_switch, "
-             "trim_bank and charge_pump as extracted from their layouts, with every other block "
-             "from its schematic. A worst figure over samples or over VREF values counts the runs "
+             "trim_bank, charge_pump and pump_comparator as extracted from their layouts, with every "
+             "other block from its schematic. A worst figure over samples or over VREF values counts the runs "
              "in parentheses. The trimmed codes are those that the rf bench kept at each corner.",
              ""]
     return lines + list_table(["Row", "Limit", *CORNERS, "Source", "Status"], body)
