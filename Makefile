@@ -75,7 +75,7 @@ SWEEP_JOBS := 6
 SWEEP_CORNERS :=
 
 sweep: venv layout
-	bash sweep/run.sh $(SWEEP_JOBS) $(SWEEP_CORNERS)
+	bash sweep/run.sh rf $(SWEEP_JOBS) $(SWEEP_CORNERS)
 
 # a record outside CI: each port side's shunt capacitance at the kept code against the loss
 # optimum of an .ac sweep, at the four sign-off corners

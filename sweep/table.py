@@ -19,7 +19,6 @@ FIGURES = CODES + TRIMMED + UNTRIMMED
 # the design's own target, which keeps a trim step free at each end of the 0 to 7 range
 CODE_RANGE = (1, 6)
 DRAWN = ("shunt_switch", "trim_bank")
-CONSOLE = re.compile(r"^rf (\S+): (.*)$")
 CONSOLE_FIGURE = re.compile(r"^[a-z][a-z0-9_]*=[-+0-9.eE]+$")
 BEGIN = ".. The tables below are written by sweep/table.py from build/sweep, not by hand."
 END = ".. End of the tables written by sweep/table.py."
@@ -43,14 +42,18 @@ def limit_rows():
     return found
 
 
-def console_messages(text):
-    """What signoff printed for each corner: None for a list of figures, else its message."""
+def console_messages(text, bench="rf", item=CONSOLE_FIGURE):
+    """What signoff printed for each run: None for a list of figures, else its message.
+
+    A run at --at values is keyed by its corner and those values, as in "tt vref=1.176".
+    """
+    console = re.compile(rf"^{bench} (\S+(?: [a-z][a-z0-9_]*=[^\s:]+)*): (.*)$")
     found = {}
     for line in text.splitlines():
-        match = CONSOLE.match(line)
+        match = console.match(line)
         if match:
             items = match.group(2).split(", ")
-            found[match.group(1)] = None if all(CONSOLE_FIGURE.match(item) for item in items) else match.group(2)
+            found[match.group(1)] = None if all(item.match(each) for each in items) else match.group(2)
     return found
 
 
@@ -71,12 +74,15 @@ def read_corner(folder, corner, console):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         return found, "printed no " + ", ".join(missing)
+    return found, unextracted(run, DRAWN)
+
+
+def unextracted(run, drawn):
+    """Why a run's drawn cells were not simulated from their extraction, or None."""
     cells = run / "cells.spice"
     text = cells.read_text() if cells.is_file() else ""
-    plain = [cell for cell in DRAWN if f"* {cell}, extracted by Magic" not in text]
-    if plain:
-        return found, f"{', '.join(plain)} not simulated from the extracted layout"
-    return found, None
+    plain = [cell for cell in drawn if f"* {cell}, extracted by Magic" not in text]
+    return f"{', '.join(plain)} not simulated from the extracted layout" if plain else None
 
 
 def misses(found, limits, names=FIGURES):
@@ -148,9 +154,12 @@ def csv_table(title, header, body, widths):
     return lines + [""]
 
 
-def record(out):
+RECORD = ("date", "make", "command", "time", "status", "corners")
+
+
+def record(out, keys=RECORD):
     """The run's record that sweep/run.sh writes beside signoff's folder."""
-    paths = {key: Path(out) / f"{key}.txt" for key in ("date", "make", "command", "time", "status", "corners")}
+    paths = {key: Path(out) / f"{key}.txt" for key in keys}
     absent = [str(path) for path in paths.values() if not path.is_file()]
     if absent:
         raise SystemExit("no " + ", ".join(absent))
@@ -165,6 +174,26 @@ def record(out):
     found["status"] = int(found["status"])
     found["corners"] = found["corners"].split()
     return found
+
+
+def coverage(run, configured):
+    """How many of the configured corners the run covered, and its command with EVERY for all of them."""
+    ran = [corner for corner in run["corners"] if corner in configured]
+    command = run["command"]
+    if len(ran) < len(configured):
+        return (f"{len(ran)} of the {len(configured)} corners of ``sweep/sweep.toml``, and the other "
+                f"{len(configured) - len(ran)} were not run"), command
+    scope = f"all {len(configured)} corners of ``sweep/sweep.toml``"
+    every = f" --corner {','.join(configured)} "
+    if every in command:
+        command = command.replace(every, " --corner EVERY ")
+        scope += " (EVERY in the command stands for their names in order, with commas between them)"
+    return scope, command
+
+
+def outside(run, configured):
+    strays = [corner for corner in run["corners"] if corner not in configured]
+    return [f"The corners {', '.join(strays)} are not in ``sweep/sweep.toml``.", ""] if strays else []
 
 
 def section(out, configured):
@@ -184,17 +213,7 @@ def section(out, configured):
                     if missed and all(stretch for _, stretch in missed)]
 
     # run record
-    ran = [corner for corner in run["corners"] if corner in configured]
-    command = run["command"]
-    if len(ran) == len(configured):
-        scope = f"all {len(configured)} corners of ``sweep/sweep.toml``"
-        every = f" --corner {','.join(configured)} "
-        if every in command:
-            command = command.replace(every, " --corner EVERY ")
-            scope += " (EVERY in the command stands for their names in order, with commas between them)"
-    else:
-        scope = (f"{len(ran)} of the {len(configured)} corners of ``sweep/sweep.toml``, and the other "
-                 f"{len(configured) - len(ran)} were not run")
+    scope, command = coverage(run, configured)
     lines = [BEGIN, "",
              f"The figures below come from ``{run['make']}`` on {run['date']}, which ran ``{command}`` "
              f"once and then ``sweep/table.py``. The run covered {scope}. It took {run['wall']:.0f} s of wall "
@@ -202,9 +221,7 @@ def section(out, configured):
              f"Of its {len(results)} corners, {len(failed)} failed, {len(gating)} missed a limit of the "
              f"specification that gates, {len(stretch_only)} missed only a stretch row, and {len(coded)} kept a "
              f"code outside the design's own {CODE_RANGE[0]} to {CODE_RANGE[1]}.", ""]
-    outside = [corner for corner in run["corners"] if corner not in configured]
-    if outside:
-        lines += [f"The corners {', '.join(outside)} are not in ``sweep/sweep.toml``.", ""]
+    lines += outside(run, configured)
 
     # worst of each column
     summary = []
@@ -228,11 +245,18 @@ def section(out, configured):
     return "\n".join(lines + [END]), len(failed) + (run["status"] != 0)
 
 
+def splice(doc, generated, begin=BEGIN, end=END):
+    """Puts the generated tables between their markers in the document."""
+    text = Path(doc).read_text()
+    if begin not in text or end not in text:
+        raise SystemExit(f"{doc}: no markers of the generated tables")
+    start, stop = text.index(begin), text.index(end) + len(end)
+    Path(doc).write_text(text[:start] + generated + text[stop:])
+
+
 def main(out="build/sweep", doc="doc/sweep.rst"):
     generated, failures = section(out, sweep_corners())
-    text = Path(doc).read_text()
-    start, stop = text.index(BEGIN), text.index(END) + len(END)
-    Path(doc).write_text(text[:start] + generated + text[stop:])
+    splice(doc, generated)
     return 1 if failures else 0
 
 
