@@ -4,7 +4,7 @@ VENV := .venv
 SIM := build/sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv layout test unit signoff mission crossings long-stress sweep budget calibration flow clean
+.PHONY: all rtl venv layout test unit signoff mission crossings long-stress sweep pump-sweep budget calibration flow clean
 
 all: rtl layout
 
@@ -76,6 +76,14 @@ SWEEP_CORNERS :=
 
 sweep: venv layout
 	bash sweep/run.sh rf $(SWEEP_JOBS) $(SWEEP_CORNERS)
+
+# a record outside CI: the pump bench at the same corners and at both VREF values of its rows,
+# into doc/pump_sweep.rst (PUMP_SWEEP_CORNERS narrows it as SWEEP_CORNERS does)
+PUMP_SWEEP_JOBS := 6
+PUMP_SWEEP_CORNERS :=
+
+pump-sweep: venv layout
+	bash sweep/run.sh pump $(PUMP_SWEEP_JOBS) $(PUMP_SWEEP_CORNERS)
 
 # a record outside CI: each port side's shunt capacitance at the kept code against the loss
 # optimum of an .ac sweep, at the four sign-off corners

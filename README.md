@@ -173,9 +173,10 @@ Two commands on a fresh machine, from the project root:
 `make test` is what `.ci/run` calls after it has checked the machine's tools. It creates a Python
 virtual environment in `.venv` with numpy, scikit-rf and matplotlib (`python/requirements.txt`),
 builds the drawn core with Magic (`make layout`), and runs `signoff run` on every configuration
-in `signoff/`. Five records are kept outside CI: `make crossings` runs the shortest benches at
+in `signoff/`. Six records are kept outside CI: `make crossings` runs the shortest benches at
 the crossings into `doc/crossings.rst`'s table, `make sweep` runs the rf bench at every
-combination of the ends of the specification's ranges into `doc/sweep.rst`, `make budget` holds
+combination of the ends of the specification's ranges into `doc/sweep.rst`, `make pump-sweep`
+runs the pump bench at the same corners and at both VREF values into `doc/pump_sweep.rst`, `make budget` holds
 each port side's shunt capacitance against the loss optimum (design notes, Isolation of 25 dB),
 `make long-stress` holds the 18 dBm stress for 1.5 us at ff_hot, and `make calibration` sweeps
 both trim codes with the behavioural model at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
@@ -194,7 +195,7 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `circuits/` | one block a file, hand-written SPICE on the kit's devices |
 | `layout/` | Magic Tcl scripts of the drawn core, and the script that draws their PNGs |
 | `crossings/` | the configuration and script of the crossings, outside CI |
-| `sweep/` | the rf sweep's corner generator, configuration, script and table, and the port-side budget's bench entry, outside CI |
+| `sweep/` | the corner generator, configuration and script of the rf and pump sweeps, their tables, and the port-side budget's bench entry, outside CI |
 | `rtl/` | tr_control and its build script for d_cosim |
 | `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
 | `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
@@ -202,4 +203,4 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
-| `doc/` | datasheet, design review, design notes, crossings, sweep, calibration and plots |
+| `doc/` | datasheet, design review, design notes, crossings, rf and pump sweeps, calibration and plots |
