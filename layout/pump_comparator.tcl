@@ -45,7 +45,7 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Every terminal is a via1 with a met2 stub to its net's met3 track in a channel beside the
-# row, and every track runs to its net's met4 trunk.
+# row. A met4 riser joins a net's tracks in the different channels.
 proc terminal {channel net x y} {
     global terms
     cut via1 $x $y
@@ -86,37 +86,67 @@ proc ring_width {nf l} {
     return [expr {1.34 + $nf * ($l + 0.29)}]
 }
 
-# Stubs go to the first track of their net; a later track of the same net is a shield. Every
-# track runs from the channel's first terminal to the last trunk, so tracks of a pair have one
-# length, and each track meets every trunk of its net.
-proc channel {name tracks base step} {
-    global terms trunks trunk_right track_y
-    set index 0
-    foreach net $tracks {
-        set y [expr {$base + $index * $step}]
-        if {![info exists first($net)]} {
-            set first($net) $y
+# A track spans only its own terminals and its net's riser, to keep the switching nodes light.
+# Tracks share a row where their spans clear by 0.4 um, each taking the first row that fits in
+# list order, and the outer nets get a row each beyond them. A met2 stub can pass through any
+# row because the tracks are met3.
+# A track is widened to its riser's via3 pad up to any terminal close by, because the pad
+# standing out of the track would leave a notch beside the terminal's via2.
+proc channel {name size packed outer base step} {
+    global terms riser_x riser_y track_y
+    foreach net [concat $packed $outer] {
+        set reach($net) [list $riser_x($net)]
+    }
+    foreach term $terms($name) {
+        lassign $term net x
+        lappend reach($net) $x
+    }
+    foreach net $packed {
+        set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.26}]
+        set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.26}]
+        for {set index 0} {[info exists used($index)]} {incr index} {
+            set clear 1
+            foreach span $used($index) {
+                lassign $span left right
+                if {$low < $right + 0.4 && $high > $left - 0.4} {
+                    set clear 0
+                }
+            }
+            if {$clear} break
         }
-        lappend rows [list $net $y]
+        lappend used($index) [list $low $high]
+        set row($net) $index
+    }
+    set index [array size used]
+    foreach net $outer {
+        set row($net) $index
         incr index
     }
-    set left 1e9
+    if {$index > $size} {
+        error "channel $name needs $index rows"
+    }
+    foreach net [array names row] {
+        set row($net) [expr {$base + $row($net) * $step}]
+    }
+
     foreach term $terms($name) {
         lassign $term net x from
-        set to $first($net)
+        set to $row($net)
         rect m2 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
         cut via2 $x $to
-        set left [expr {min($left, $x)}]
     }
-    foreach row $rows {
-        lassign $row net y
-        rect m3 [expr {$left - 0.26}] [expr {$y - 0.2}] [expr {$trunk_right + 0.26}] [expr {$y + 0.2}]
-        foreach trunk $trunks {
-            lassign $trunk trunk_net x
-            if {$trunk_net eq $net} {
-                cut via3 $x $y
+    foreach net [concat $packed $outer] {
+        set y $row($net)
+        rect m3 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.26}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.26}] [expr {$y + 0.2}]
+        foreach x $reach($net) {
+            if {abs($x - $riser_x($net)) < 0.8} {
+                rect m3 [expr {min($x, $riser_x($net))}] [expr {$y - 0.25}] \
+                    [expr {max($x, $riser_x($net))}] [expr {$y + 0.25}]
             }
         }
+        cut via3 $riser_x($net) $y
+        lappend riser_y($net) $y
         lappend track_y $y
     }
 }
@@ -136,16 +166,20 @@ snap internal
 # NMOS row over its gate channel, then its strip channel, the PMOS gate channel, the PMOS row
 # and its strip channel. Rings that abut break Magic's subcell overlap rule, so they stand
 # 0.6 um apart, close enough for their thick-oxide and n-well layers to merge.
-# The latch nodes and X and Y run between supply shields, so each of a pair sees the same
-# neighbours. Tracks are listed from the row outwards.
-set ngate {DIV VREF VSS OUTA VSS OUTB VSS SAMPLE TAIL DONEA DONEB HIGHB PUMPB HIGH OKB}
-set nstrip {VSS X VSS Y VSS OUTA VSS OUTB VSS TAIL DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK}
-set pgate {VDD OUTA VDD OUTB VDD SAMPLE VCCD DONEA DONEB HIGHB PUMPB HIGH OKB}
-set pstrip {VDD X VDD Y VDD OUTA VDD OUTB VDD VCCD DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK}
-set n_y [expr {1.6 + ([llength $ngate] - 1) * $track_pitch}]
+# Tracks are listed from the row outwards, the outer ones after the bar. DIV and VREF take the
+# outermost gate rows, behind the VSS track, because SAMPLE beside VREF kicked it by about
+# 15 mV at every evaluation. OUTA and OUTB lie either side of TAIL to see the same coupling
+# from it. The rows of each channel are set here because the rows are placed before the
+# tracks are packed.
+set ngate {OUTA TAIL OUTB SAMPLE DONEA DONEB HIGHB PUMPB HIGH OKB | VSS VREF DIV}
+set nstrip {X Y OUTA OUTB TAIL DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK | VSS}
+set pgate {SAMPLE VDD OUTA OUTB DONEA DONEB HIGHB PUMPB HIGH OKB | VCCD}
+set pstrip {X Y OUTA OUTB DONEA DONEB HIGHB PUMPB PUMP OKB HIGH REG_OK | VDD VCCD}
+array set rows {ngate 7 nstrip 6 pgate 5 pstrip 5}
+set n_y [expr {1.6 + ($rows(ngate) - 1) * $track_pitch}]
 set nstrip_base [expr {$n_y + $pair_w + 1.62 + 1.0}]
-set nstrip_top [expr {$nstrip_base + ([llength $nstrip] - 1) * $track_pitch}]
-set p_y [expr {$nstrip_top + 2.0 + ([llength $pgate] - 1) * $track_pitch}]
+set nstrip_top [expr {$nstrip_base + ($rows(nstrip) - 1) * $track_pitch}]
+set p_y [expr {$nstrip_top + 2.0 + ($rows(pgate) - 1) * $track_pitch}]
 set pstrip_base [expr {$p_y + $latch_w + 1.67 + 1.0}]
 
 # The input pair is one row of fingers: dummy, DIV DIV VREF VREF VREF VREF DIV DIV, dummy, so
@@ -190,28 +224,66 @@ rect nwell $p_left [expr {$p_y - 0.475}] [expr {$x - $ring_gap + 0.475}] [expr {
 set x [fet xmpo pfet 2 0.5 {OKB} {REG_OK VCCD} [expr {$x + 4.0}] $p_y pgate pstrip VCCD]
 set p_right $x
 
-# ---------------------------------------------------------------- trunks
-# met4, one a net, with the inputs, X, Y and the latch nodes between supply trunks. A SAMPLE
-# trunk beside VREF's kicked it by about 15 mV at every evaluation.
+# ---------------------------------------------------------------- risers
+# DIV, VREF and VSS rise on met4 trunks right of the rows to reach the capacitor array. Every
+# other net rises at the free met4 slot nearest the mean of its terminals, on a grid centred
+# on the input pair, so X and Y, and OUTA and OUTB, get mirrored slots.
 set trunk_left [expr {max($n_right, $p_right) + 2.0}]
-set trunks {}
 set index 0
-foreach net {SAMPLE PUMP REG_OK HIGH DONEA DONEB HIGHB PUMPB OKB TAIL VDD VREF VCCD DIV VSS X VDD
-        Y VSS OUTA VDD OUTB VSS} {
-    set x [expr {$trunk_left + $index * $trunk_pitch}]
-    lappend trunks [list $net $x]
-    if {![info exists trunk_x($net)]} {
-        set trunk_x($net) $x
-    }
+foreach net {VREF VSS DIV} {
+    set riser_x($net) [expr {$trunk_left + $index * $trunk_pitch}]
     incr index
 }
-set trunk_right $x
+set trunk_right $riser_x(DIV)
 
-channel ngate $ngate [expr {$n_y - 1.2}] -$track_pitch
-channel nstrip $nstrip $nstrip_base $track_pitch
-channel pgate $pgate [expr {$p_y - 1.2}] -$track_pitch
-channel pstrip $pstrip $pstrip_base $track_pitch
-set track_low [expr {[tcl::mathfunc::min {*}$track_y] - 0.25}]
+# SAMPLE rises left of both rows and has VDD for its only neighbour in the PMOS gate channel.
+# Over the latch its riser and tracks coupled it into OUTA and X several times as much as into
+# OUTB and Y.
+set riser_x(SAMPLE) -1.0
+
+foreach channel {ngate nstrip pgate pstrip} {
+    foreach term $terms($channel) {
+        lassign $term net x
+        lappend term_x($net) $x
+    }
+}
+set taken {}
+proc claim {net} {
+    global term_x centre trunk_pitch taken riser_x
+    set total 0.0
+    foreach x $term_x($net) {
+        set total [expr {$total + $x}]
+    }
+    set slot [expr {round(($total / [llength $term_x($net)] - $centre) / $trunk_pitch - 0.5)}]
+    for {set step 0} {1} {incr step} {
+        set candidate [expr {$slot + ($step % 2 ? -($step + 1) / 2 : $step / 2)}]
+        if {[lsearch $taken $candidate] < 0} break
+    }
+    lappend taken $candidate
+    set riser_x($net) [expr {$centre + ($candidate + 0.5) * $trunk_pitch}]
+    return $candidate
+}
+foreach {net mirror} {X Y OUTA OUTB} {
+    set slot [claim $net]
+    lappend taken [expr {-$slot - 1}]
+    set riser_x($mirror) [expr {$centre - ($slot + 0.5) * $trunk_pitch}]
+}
+foreach net [lsort [array names term_x]] {
+    if {![info exists riser_x($net)]} {
+        claim $net
+    }
+}
+
+proc route {name base step} {
+    global rows $name
+    set bar [lsearch [set $name] |]
+    channel $name $rows($name) [lrange [set $name] 0 [expr {$bar - 1}]] \
+        [lrange [set $name] [expr {$bar + 1}] end] $base $step
+}
+route ngate [expr {$n_y - 1.2}] -$track_pitch
+route nstrip $nstrip_base $track_pitch
+route pgate [expr {$p_y - 1.2}] -$track_pitch
+route pstrip $pstrip_base $track_pitch
 set track_high [expr {[tcl::mathfunc::max {*}$track_y] + 0.25}]
 set transistor_top [expr {$track_high + 0.5}]
 
@@ -335,15 +407,15 @@ rect m1 [expr {$res_x - 0.13}] $vss_y [expr {$res_x + 0.13}] [expr {$res_y + 1.0
 cut via1 $res_x $vss_y
 lappend lane_reach(0,VSS) $res_x
 
-set riser_x [expr {$mim_right + 0.8}]
+set vpump_x [expr {$mim_right + 0.8}]
 set vpump_y [expr {$res_top + 2.5}]
 set x [res_end [lindex $t_places 0] top $vpump_y]
-rect m2 $riser_x [expr {$vpump_y - 0.2}] $x [expr {$vpump_y + 0.2}]
-cut via2 $riser_x $vpump_y
+rect m2 $vpump_x [expr {$vpump_y - 0.2}] $x [expr {$vpump_y + 0.2}]
+cut via2 $vpump_x $vpump_y
 set vpump_lane [lane_y 0 VPUMP]
-rect m3 [expr {$riser_x - 0.2}] $vpump_lane [expr {$riser_x + 0.2}] $vpump_y
-cut via2 $riser_x $vpump_lane
-lappend lane_reach(0,VPUMP) $riser_x
+rect m3 [expr {$vpump_x - 0.2}] $vpump_lane [expr {$vpump_x + 0.2}] $vpump_y
+cut via2 $vpump_x $vpump_lane
+lappend lane_reach(0,VPUMP) $vpump_x
 
 # dummies: both ends onto the tap ring
 foreach place {0 26} {
@@ -372,22 +444,20 @@ for {set gap 0} {$gap <= 7} {incr gap} {
 set strap_row [expr {int(ceil(($transistor_top - $mim_gap) / $row_pitch))}]
 set strap_y [expr {$mim_gap + $strap_row * $row_pitch + 1.0}]
 foreach net {DIV VREF VSS} {
-    rect m3 [expr {$trunk_x($net) - 0.25}] [expr {$strap_y - 0.2}] \
+    rect m3 [expr {$riser_x($net) - 0.25}] [expr {$strap_y - 0.2}] \
         [expr {$collector_x($net) + 0.25}] [expr {$strap_y + 0.2}]
-    cut via3 $trunk_x($net) $strap_y
+    cut via3 $riser_x($net) $strap_y
     cut via3 $collector_x($net) $strap_y
-    set strap_top($net) [expr {$strap_y + 0.25}]
+    lappend riser_y($net) $strap_y
     lappend collector_y($net) $strap_y
     set strap_y [expr {$strap_y + 1.2}]
 }
 
-foreach trunk $trunks {
-    lassign $trunk net x
-    set high $track_high
-    if {[info exists strap_top($net)]} {
-        set high $strap_top($net)
-    }
-    rect m4 [expr {$x - 0.25}] $track_low [expr {$x + 0.25}] $high
+foreach net [array names riser_x] {
+    set x $riser_x($net)
+    set riser_low($net) [expr {[tcl::mathfunc::min {*}$riser_y($net)] - 0.25}]
+    rect m4 [expr {$x - 0.25}] $riser_low($net) [expr {$x + 0.25}] \
+        [expr {[tcl::mathfunc::max {*}$riser_y($net)] + 0.25}]
 }
 foreach net $lanes {
     set low [expr {[tcl::mathfunc::min {*}$collector_y($net)] - 0.25}]
@@ -397,18 +467,20 @@ foreach net $lanes {
 }
 
 # ---------------------------------------------------------------- ports
-proc trunk_pin {name} {
-    global trunk_x track_low
-    set x $trunk_x($name)
-    pin $name metal4 [expr {$x - 0.25}] $track_low [expr {$x + 0.25}] [expr {$track_low + 1.0}]
+proc riser_pin {name} {
+    global riser_x riser_low
+    set x $riser_x($name)
+    set y $riser_low($name)
+    pin $name metal4 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + 0.5}]
 }
 set x $collector_x(VPUMP)
 pin VPUMP metal4 [expr {$x - 0.25}] $collector_low(VPUMP) [expr {$x + 0.25}] [expr {$collector_low(VPUMP) + 1.0}]
 foreach net {VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS} {
-    trunk_pin $net
+    riser_pin $net
 }
-set x $trunk_x(DIV)
-box [um [expr {$x - 0.25}]] [um $track_low] [um [expr {$x + 0.25}]] [um [expr {$track_low + 1.0}]]
+set x $riser_x(DIV)
+set y $riser_low(DIV)
+box [um [expr {$x - 0.25}]] [um $y] [um [expr {$x + 0.25}]] [um [expr {$y + 0.5}]]
 label DIV c metal4
 
 select top cell
