@@ -25,7 +25,6 @@ rref VREF_SOURCE VREF 1k
 xdriver CLK RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD 0 clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD 0 charge_pump
 xcomp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD 0 pump_comparator
-xbleed HIGH VPUMP VDD 0 pump_bleed
 
 * loads
 * the gate drivers, switch gates and trim bits at tt's kept codes in transmit, 3.27 pF to VSS and
@@ -41,7 +40,6 @@ save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
 + v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
 + v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
-+ v(HIGH) v(xbleed.highb) v(xbleed.open) v(xbleed.shut) v(xbleed.tap)
 tran 0.2n 11u 0 0.5n
 
 let run_time = 1.0u
@@ -88,6 +86,15 @@ if step_low > 0
     echo step_low_v = $&step_low
     echo step_high_v = $&step_high
   end
+end
+
+* VPUMP against VDD from RUN to the step, 60 of the 64 cycles that tr_control lets a pump run
+* without regulating; with VREF missing nothing pumps and only the loads pull VPUMP down
+let over_vdd = v(VPUMP) - v(VDD)
+let headroom = -10
+meas tran headroom min over_vdd from=$&run_time to=$&final_stop
+if headroom > -10
+  echo vpump_over_vdd_v = $&headroom
 end
 
 * settling from RUN into a 2 % band
@@ -145,13 +152,6 @@ let pair = max(pair, abs(v(VDD) - v(xpump.hold)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.holdb)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.runb)))
 let pair = max(pair, abs(v(xpump.holdb) - v(RUN)))
-let pair = max(pair, abs(v(VPUMP) - v(xbleed.open)))
-let pair = max(pair, abs(v(VPUMP) - v(xbleed.shut)))
-let pair = max(pair, abs(v(xbleed.open) - v(xbleed.shut)))
-let pair = max(pair, abs(v(VPUMP) - v(xbleed.tap)))
-let pair = max(pair, abs(v(xbleed.open) - v(xbleed.tap)))
-let pair = max(pair, abs(v(xbleed.open) - v(HIGH)))
-let pair = max(pair, abs(v(xbleed.shut) - v(xbleed.highb)))
 let vmax = -1
 meas tran vmax max pair
 if vmax > 0
@@ -168,11 +168,6 @@ let forward = max(forward, v(xpump.gate2) - v(VPUMP))
 let forward = max(forward, v(xpump.hold) - v(VPUMP))
 let forward = max(forward, v(xpump.holdb) - v(VPUMP))
 let forward = max(forward, v(VDD) - v(VPUMP))
-let forward = max(forward, v(xbleed.open) - v(VPUMP))
-let forward = max(forward, v(xbleed.shut) - v(VPUMP))
-let forward = max(forward, v(xbleed.tap) - v(VPUMP))
-let forward = max(forward, -v(xbleed.open))
-let forward = max(forward, -v(xbleed.shut))
 let forward = max(forward, -v(xpump.fly1))
 let forward = max(forward, -v(xpump.fly2))
 let forward = max(forward, -v(xpump.hold))

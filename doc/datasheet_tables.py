@@ -8,6 +8,7 @@ from results_table import CORNERS, result_rows
 
 DATASHEET = Path("doc/datasheet.rst")
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
+VREFS = ("1.176", "1.224")
 SAFE_PAIR = re.compile(r"^safe input set by (\S+) to (\S+)$", re.MULTILINE)
 UNTRIMMED = (("il_tx", "insertion loss TX to ANT", "dB"), ("il_rx", "insertion loss ANT to RX", "dB"),
              ("iso", "isolation, worst in band", "dB"), ("rl_ant_tx", "ANT return loss, transmit", "dB"),
@@ -39,20 +40,20 @@ def list_table(header, body):
 def results(out, run):
     body = result_rows(Path(out) / "spec" / "values.csv")
     lines = [f"Made by ``{run}``. Extracted core means that the bench simulated shunt_switch, "
-             "trim_bank, charge_pump and pump_comparator as extracted from their layouts, with every "
-             "other block from its schematic. A worst figure over samples or over VREF values counts the runs "
+             "trim_bank and charge_pump as extracted from their layouts, with every other block "
+             "from its schematic. A worst figure over samples or over VREF values counts the runs "
              "in parentheses. The trimmed codes are those that the rf bench kept at each corner.",
              ""]
     return lines + list_table(["Row", "Limit", *CORNERS, "Source", "Status"], body)
 
 
-def bench_log(out, bench, corner):
-    return (Path(out) / "spec" / bench / corner / "command.log").read_text()
+def bench_log(out, bench, corner, log="command.log"):
+    return (Path(out) / "spec" / bench / corner / log).read_text()
 
 
-def bench_figures(out, bench, corner):
+def bench_figures(out, bench, corner, log="command.log"):
     found = {}
-    for line in bench_log(out, bench, corner).splitlines():
+    for line in bench_log(out, bench, corner, log).splitlines():
         match = FIGURE.match(line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
@@ -99,6 +100,28 @@ def large_signal(out, run):
                                                      ["pair that sets it"] + body["pair"]])
 
 
+def supply_steps(out, run):
+    names = ("vpump_low_v", "vpump_high_v", "step_low_v", "step_high_v")
+    body = []
+    for vref in VREFS:
+        cells = {name: [] for name in names}
+        for corner in CORNERS:
+            figures = bench_figures(out, "pump", f"{corner}_vref_{vref}", "run.log")
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise SystemExit(f"pump at {corner}, VREF {vref} V: no {', '.join(missing)}")
+            for name in names:
+                cells[name].append(f"{figures[name]:.3f}")
+        body += [[f"lowest VPUMP in regulation, VREF {vref} V"] + cells["vpump_low_v"],
+                 [f"highest VPUMP in regulation, VREF {vref} V"] + cells["vpump_high_v"],
+                 [f"lowest VPUMP through the steps, VREF {vref} V"] + cells["step_low_v"],
+                 [f"highest VPUMP through the steps, VREF {vref} V"] + cells["step_high_v"]]
+    lines = [f"VPUMP (V) on the pump bench of ``{run}``, with VDD stepped 0.3 V away in 1 us once the "
+             f"loop regulates and back 1 us later (up first from 3.0 and 3.3 V, down first from "
+             f"3.6 V), charge pump extracted.", ""]
+    return lines + list_table(["Figure", *CORNERS], body)
+
+
 def curves(run):
     lines = []
     for name, caption in CURVES:
@@ -120,6 +143,7 @@ def main(out, run):
     text = replace(text, "results", results(out, run))
     text = replace(text, "untrimmed", untrimmed(out, run))
     text = replace(text, "large signal", large_signal(out, run))
+    text = replace(text, "supply steps", supply_steps(out, run))
     text = replace(text, "figures", curves(run))
     DATASHEET.write_text(text)
 

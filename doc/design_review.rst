@@ -217,9 +217,12 @@ part that would cover it is not built yet.
      - With the reservoir on VDD a 0.3 V VDD step up at the top of the window lifts VPUMP to
        about 5.55 V, bled at 29 mV/us, and no bench steps the supply.
      - serious
-     - Stated as a hazard of use in the datasheet now; a discharge path to VDD opened by high
-       decisions and VDD-step runs on the pump bench in delivery step 6.
-     - the datasheet's hazards of use; delivery step 6 (the pump loop through supply steps)
+     - Stated as a hazard of use in the datasheet with the measured rise (5.27 to 5.31 V). The
+       pump bench steps VDD 0.3 V each way at every corner; four discharge paths were tried and
+       none fits the whole circuit's ripple at ss_cold (design notes, Supply steps), so the
+       step-high rows are listed as unmet.
+     - rows supply_step_high, supply_step_low and their mismatch rows on the pump bench; the
+       ``supply_step`` bench for one whole-circuit run; ``signoff/pending``
    * - X3
      - The missions started 13.5 minutes into the sign-off run behind the start-up runs, and
        each start-up run held four cores while sign-off counted one.
@@ -252,7 +255,8 @@ part that would cover it is not built yet.
      - lesser
      - The pump bench at every combination of the ends of the ranges; the kept codes from the
        rf sweep.
-     - kept codes: ``make sweep`` (doc/sweep.rst); the pump: delivery step 6
+     - kept codes: ``make sweep`` (doc/sweep.rst); the pump: ``make pump-sweep``
+       (doc/pump_sweep.rst)
    * - Y1
      - The time-step and ordering levers cannot bring the runs to the 12,000 s of CPU first
        budgeted on the slower machine, and later steps add runs with no budget line.
@@ -279,9 +283,9 @@ part that would cover it is not built yet.
      - A reservoir split between VDD and VSS cannot hold the window through a step and keep
        the power-up junctions, and the pump bench's gate load returns to the wrong rail.
      - serious
-     - A discharge path to VDD opened only by high decisions while the flag is set; the step
-       runs load VPUMP as the whole circuit does.
-     - delivery step 6
+     - The step runs load VPUMP as the whole circuit does (3.5 pF to VSS from the ``vpump_load``
+       bench, against 10 pF before). The discharge path is still open, as under X2.
+     - the ``vpump_load`` bench and the pump bench's step rows
    * - Y5
      - At 5.8 GHz the present trim bank alone nearly fills the port side's optimum, and moving
        the variant's mission out of CI would break the whole-circuit rule.

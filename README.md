@@ -15,7 +15,8 @@ off device needs a large negative drain swing before it conducts. Small drain-to
 drain-to-gate capacitors make the floating body and gate follow the drain, because the p-well
 junction would otherwise hold the body back and put more than 5.5 V across the device at 18 dBm.
 The two switches, both trim banks, the charge pump and the pump comparator are drawn in
-Magic, and every bench of the whole switch simulates their extracted netlists.
+Magic. Every bench of the whole switch simulates the extracted netlists of all but the
+comparator, whose drawn wiring adds ripple that the whole circuit has no room for at ss_cold.
 
 ```
  TX o--+--Cin--+--L--Cst--+--Cst--L--+--Cin--+--o RX
