@@ -15,12 +15,12 @@ import stress
 import wholechip
 
 # VREF at the top of its range, where the step up starts nearest 5.25 V. The step starts once
-# VPUMP regulates at the slowest corner (3.7 us after EN at ss_cold) and goes down first from
-# 3.6 V, as the pump bench does.
+# READY is high at the slowest corner (5.3 us at ss_cold) and goes down first from 3.6 V, as the
+# pump bench does.
 EN_AT = 0.5e-6
 VREF = 1.224
 STEP = 0.3
-STEP_AT = 5e-6
+STEP_AT = 6.5e-6
 STEP_LENGTH = 1e-6
 HOLD = 1.5e-6
 STOP = STEP_AT + 2 * STEP_LENGTH + 2 * HOLD
@@ -56,8 +56,10 @@ def main():
     print_figure("vpump_before_v", float(np.mean(vpump[before])))
     print_figure("step_high_v", float(np.max(vpump[through])))
     print_figure("step_low_v", float(np.min(vpump[through])))
-    ready = data["v(ready)"].real
-    print_figure("ready_low_points", int(np.count_nonzero(ready[through] < 0.5 * corner.vccd)))
+    ready = data["v(ready)"].real > 0.5 * corner.vccd
+    if not ready[before].all():
+        raise SystemExit("READY was not high before the step")
+    print_figure("ready_falls", int(np.count_nonzero(ready[through][:-1] & ~ready[through][1:])))
     worst_pair = max(maxima, key=maxima.get)
     print(f"largest pair over the run: {worst_pair[0]} to {worst_pair[1]}")
     print_figure("vmax_v", maxima[worst_pair])
