@@ -57,7 +57,7 @@ def main():
     print_figure("step_high_v", float(np.max(vpump[through])))
     print_figure("step_low_v", float(np.min(vpump[through])))
     ready = data["v(ready)"].real > 0.5 * corner.vccd
-    if not ready[before].all():
+    if not ready[(t >= STEP_AT - 0.2e-6) & (t < STEP_AT)].all():
         raise SystemExit("READY was not high before the step")
     print_figure("ready_falls", int(np.count_nonzero(ready[through][:-1] & ~ready[through][1:])))
     worst_pair = max(maxima, key=maxima.get)

@@ -345,7 +345,11 @@ ss_cold, ss_hot and ff_hot with VREF at 1.224 V (schematic pump), over 5.25 V at
 and held 4.813 to 4.828 V on the step down with VREF at 1.176 V. The rise is smaller than the
 0.55 V first estimated because the reservoir is 17.7 pF and not 35 pF. The figures of the drawn
 pump are in the results table and the datasheet (Supply steps). Rows ``supply_step_high`` and
-``supply_step_high_mismatch`` are listed as unmet.
+``supply_step_high_mismatch`` are listed as unmet. One whole-circuit run checks the same step at
+its worst corner (``signoff sim signoff/tr_switch.toml supply_step --corner ss_cold``, VREF at
+1.224 V, the step 6.5 us in with READY high): VPUMP reached 5.337 V and fell to 5.008 V, READY
+never fell, the largest pair was 5.337 V (a fly node of the pump against VSS) and the most
+forward junction 0.540 V, the figure that the start-up run already lists.
 
 **The discharge paths tried.** Each was opened by the comparator's decision latch, brought out
 of pump_comparator as its port HIGH, and run at the four corners on the pump bench with the

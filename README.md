@@ -203,7 +203,7 @@ OpenROAD flow scripts under `$FLOW_HOME`.
 | `rtl/` | tr_control and its build script for d_cosim |
 | `model/` | the behavioural model of the whole IP in real-number SystemVerilog |
 | `flow/` | tr_control's configuration, constraints and scripts for the stock sky130hd OpenROAD flow |
-| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), the records' `port_budget`, and the drawn blocks' `ron_coff`, `trim_step` and `comparator_offset`; the `flow` bench is `flow/run.sh` |
+| `benches/` | the sign-off benches: `rf`, `compression`, `switch_op`, `pump`, `startup`, `powerup`, `mission`, `model`, `logic` (with its Icarus testbenches), the records' `port_budget`, `vpump_load` and `supply_step`, and the drawn blocks' `ron_coff`, `trim_step`, `pump_transfer` and `comparator_offset`; the `flow` bench is `flow/run.sh` |
 | `python/wendle_meas/` | measurement code (S-parameters, fundamentals, settling, ripple, terminal pairs) |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the specification's limits and the pending list |
