@@ -434,6 +434,11 @@ ss_cold from about 1.74 to 1.93 %: the string's own capacitance lags DIV behind 
 (27.15 um long) the ripple came back, but the narrower segments match worse and the comparator's
 offset over 8 samples reached -17.0 mV against its 15 mV limit. The cell keeps 0.69 um.
 
+**The full sweep.** ``make pump-sweep`` ran the pump bench at all 80 ends of the ranges with
+VREF at both ends (doc/pump_sweep.rst). No run failed. The step up passed 5.25 V in all 80 runs
+at VREF 1.224 V (up to 5.334 V at fs_3v0_m40_rhigh_chigh), the miss listed above; every other
+judged figure held, the lowest VPUMP on a step down 4.806 V and the ripple at most 1.94 %.
+
 **The drawn comparator.** Its compacted wiring still adds about 0.1 points of ripple at ss_cold,
 which the 2 % limit does not have, so the whole-circuit benches simulate the extracted
 charge_pump and pump_comparator's schematic. pump_comparator is drawn, extracted and signed off on
@@ -760,6 +765,55 @@ of the extra fingers. A first fresh-clone run of 8a914a8 (the same circuits) too
 other machine against the 896 s of a1930ca there, with 1.5 to 2 times the CPU a time point in
 every deck, the unchanged pump deck included. It is kept as that machine's spread and not as the
 change's cost, because the pair above, made one after the other, shows none of it.
+
+The drawn charge pump and the supply steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The fresh-clone run of c0a054d (the drawn charge_pump in every whole-circuit bench, the pump
+bench 11 us long with its VDD steps) exited 0 after 3,016 s, on the machine of the table above,
+but with the 160 runs of ``make pump-sweep`` (five jobs) beside it for its whole length, so its
+wall time is not a figure of the change. Its CPU, sampled as before, against 9c9338d's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at 9c9338d (s)
+     - CPU at c0a054d (s)
+   * - mission
+     - 3,628
+     - 3,846
+   * - startup
+     - 3,344
+     - 3,410
+   * - pump
+     - 1,387
+     - 2,086
+   * - powerup
+     - 1,299
+     - 1,418
+   * - compression
+     - 680
+     - 716
+   * - model
+     - 213
+     - 205
+   * - faults (tr_switch)
+     - 364
+     - 558
+   * - pump_comparator's offset row
+     -
+     - 260
+   * - the rest
+     - 325
+     - 322
+   * - sum
+     - 11,240
+     - 12,821
+
+The pump bench's growth is its length (7 to 11 us). The whole-circuit benches took 2 to 9 % more
+with the extracted charge pump, about what a loaded machine adds to a time point, so the block's
+own cost is not separable here. The comparator fault runs the pump rows, which are longer now.
+A run of c0a054d's successor alone on the machine is still owed for the wall-time ratio.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------

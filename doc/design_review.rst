@@ -300,7 +300,7 @@ part that would cover it is not built yet.
    * - Y7
      - Two wider gates add about 1.6 pF to what the pump charges at start.
      - lesser
-     - Settling target of 4.0 us with the wider switch; 3.92 us at ss_hot.
+     - Settling target of 4.0 us with the wider switch; 3.92 us at ss_hot with the 640 um switch, 3.22 us in the fresh clone of c0a054d.
      - ``startup.settle_us`` (row gate_settling) at every sign-off corner
    * - Y8
      - The planted shunt_switch faults patch lines that later steps change.

@@ -24,9 +24,20 @@ def netlists():
     """Each bench's netlist: the drawn core extracted where the bench simulates a drawn cell."""
     config = tomllib.loads(Path("signoff/tr_switch.toml").read_text())
     drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
-    found = {bench["name"]: "extracted core" if drawn & set(bench.get("cell", [])) else "schematic"
+    found = {bench["name"]: "extracted core" if drawn & simulated(bench) else "schematic"
              for bench in config.get("bench", [])}
     return found | SOURCES
+
+
+def simulated(bench):
+    """The cells a bench simulates: its cell list, or the cells that a plain deck instantiates."""
+    if "cell" in bench or "deck" not in bench:
+        return set(bench.get("cell", []))
+    words = set()
+    for line in Path(bench["deck"]).read_text().lower().splitlines():
+        if line.startswith("x"):
+            words.update(line.split())
+    return words
 
 
 def limit(row):

@@ -12,7 +12,7 @@ from sweep.table import (RECORD, console_messages, coverage, csv_table, outside,
 
 REGULATION = ("vpump_v", "vpump_low_v", "vpump_high_v", "ripple_pct", "step_low_v", "step_high_v", "settle_us",
               "idd_ua")
-LOOP = ("vmax_v", "well_forward_v", "well_forward_ramp_v", "low_decisions", "transfers",
+LOOP = ("vpump_over_vdd_v", "vmax_v", "well_forward_v", "well_forward_ramp_v", "low_decisions", "transfers",
         "decisions_without_one_transfer", "transfers_not_asked", "transfers_per_low", "dead_time_min_ns",
         "dead_time_mean_ns")
 FIGURES = REGULATION + LOOP
