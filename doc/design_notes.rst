@@ -813,7 +813,9 @@ wall time is not a figure of the change. Its CPU, sampled as before, against 9c9
 The pump bench's growth is its length (7 to 11 us). The whole-circuit benches took 2 to 9 % more
 with the extracted charge pump, about what a loaded machine adds to a time point, so the block's
 own cost is not separable here. The comparator fault runs the pump rows, which are longer now.
-A run of c0a054d's successor alone on the machine is still owed for the wall-time ratio.
+A fresh-clone run of fd45a4e (c0a054d with these records) alone on the machine took 1,715 s, a ratio of 1.04 to a1930ca's
+1,646 s and 1.03 to 9c9338d's 1,672 s, with 11,017 s of CPU (pump 1,812 s), its spec group 1,346 s
+and its faults 280 s.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------
