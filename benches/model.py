@@ -369,6 +369,7 @@ def pump_deck(corner):
         "xpump ph1 ph2 pass1 pass2 run vpump vdd 0 charge_pump",
         "* the comparator stays as VPUMP's divider load, its decision unused",
         "xcomp vpump vref sample decision reg_ok high vdd vccd 0 pump_comparator",
+        "xdis high decision run vpump vdd 0 pump_discharge",
         "* the gate drivers' and RF core's load, as on the pump bench",
         "cgates vpump 0 3.5p",
         "creg reg_ok 0 5f",

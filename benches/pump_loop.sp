@@ -25,6 +25,7 @@ rref VREF_SOURCE VREF 1k
 xdriver CLK RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD 0 clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD 0 charge_pump
 xcomp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD 0 pump_comparator
+xdis HIGH PUMP RUN VPUMP VDD 0 pump_discharge
 
 * loads
 * the gate drivers, switch gates and trim bits at tt's kept codes in transmit, 3.27 pF to VSS and
@@ -40,7 +41,14 @@ save v(VPUMP) v(VDD) i(vdd) v(PUMP) v(PH1) v(PH2) v(REG_OK) v(xcomp.div)
 + v(xpump.hold) v(xpump.holdb) v(xpump.runb) v(RUN)
 + v(xdriver.dl1) v(xdriver.dl2) v(xdriver.dl3) v(xdriver.clkd)
 + v(xdriver.d11) v(xdriver.d12) v(xdriver.d21) v(xdriver.d22)
-tran 0.2n 11u 0 0.5n
++ v(HIGH) v(xdis.tap) v(xdis.open) v(xdis.arm)
+* Every supply starts at 0 V, so every node does too: uic starts there instead of solving for an
+* operating point, where the kit's res_xhigh_po voltage coefficient admits a false solution. Gear
+* integration, because a trapezoidal step at a close decision let a divider segment's inner node
+* converge to -40 V at fs, 3.6 V, -40 C (design notes, False operating point in the comparator's
+* divider).
+option method=gear
+tran 0.2n 11u 0 0.5n uic
 
 let run_time = 1.0u
 let final_start = 5.5u
@@ -152,6 +160,8 @@ let pair = max(pair, abs(v(VDD) - v(xpump.hold)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.holdb)))
 let pair = max(pair, abs(v(xpump.hold) - v(xpump.runb)))
 let pair = max(pair, abs(v(xpump.holdb) - v(RUN)))
+let pair = max(pair, abs(v(VPUMP) - v(xdis.tap)))
+let pair = max(pair, abs(v(xdis.tap) - v(xdis.open)))
 let vmax = -1
 meas tran vmax max pair
 if vmax > 0
@@ -168,6 +178,8 @@ let forward = max(forward, v(xpump.gate2) - v(VPUMP))
 let forward = max(forward, v(xpump.hold) - v(VPUMP))
 let forward = max(forward, v(xpump.holdb) - v(VPUMP))
 let forward = max(forward, v(VDD) - v(VPUMP))
+let forward = max(forward, v(xdis.tap) - v(VPUMP))
+let forward = max(forward, -v(xdis.tap))
 let forward = max(forward, -v(xpump.fly1))
 let forward = max(forward, -v(xpump.fly2))
 let forward = max(forward, -v(xpump.hold))

@@ -46,16 +46,18 @@ def on_gates(codes, listing):
     return gates
 
 
-def regulation(corner, codes, gates, pairs, forward, stop, en_at):
-    saved = SIGNALS + gates
+def regulation(corner, codes, saved, pairs, forward, stop, name="regulation", title="startup", **body):
+    """One whole-circuit run from power-up: the saved node voltages and VDD's current, and the
+    largest of each device pair and junction. body goes to wholechip.quiet_body (en_at, vref,
+    vdd_after)."""
     control = [f"option temp={corner.temp}", f"tran 0.5n {stop} 0 2n",
-               "write regulation.raw " + " ".join(f"v({name})" for name in saved) + " i(vsvdd)"]
+               f"write {name}.raw " + " ".join(f"v({node})" for node in saved) + " i(vsvdd)"]
     control += stress.maxima_commands(pairs, "pair")
     control += stress.maxima_commands(forward, "junction", signed=True)
-    deck = wholechip.deck(f"startup at {corner.name}", wholechip.quiet_body(corner, codes, en_at=en_at),
+    deck = wholechip.deck(f"{title} at {corner.name}", wholechip.quiet_body(corner, codes, **body),
                           control, wholechip.START_UP_TRTOL)
-    log = rfcore.run_ngspice(corner.folder, "regulation", deck)
-    data = raw.read_raw(corner.folder / "regulation.raw")
+    log = rfcore.run_ngspice(corner.folder, name, deck)
+    data = raw.read_raw(corner.folder / f"{name}.raw")
     return data, stress.read_maxima(log, "pair", len(pairs)), stress.read_maxima(log, "junction", len(forward))
 
 
@@ -90,7 +92,7 @@ def main():
     pairs, _ = stress.device_pairs(log)
     forward = stress.junctions(log)
     gates = on_gates(codes, log)
-    data, maxima, junction = regulation(corner, codes, gates, pairs, forward, stop, en_at)
+    data, maxima, junction = regulation(corner, codes, SIGNALS + gates, pairs, forward, stop, en_at=en_at)
 
     t = data["time"].real
     vpump = data["v(xip.vpump)"].real

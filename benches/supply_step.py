@@ -7,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np
 
-from wendle_meas import raw
 from wendle_meas.figures import print_figure
 import rf
 import rfcore
+import startup
 import stress
 import wholechip
 
@@ -38,17 +38,10 @@ def main():
     pairs, _ = stress.device_pairs(log)
     forward = stress.junctions(log)
 
-    control = [f"option temp={corner.temp}", f"tran 0.5n {STOP} 0 2n",
-               "write step.raw v(xip.vpump) v(vdd) v(ready)"]
-    control += stress.maxima_commands(pairs, "pair")
-    control += stress.maxima_commands(forward, "junction", signed=True)
-    body = wholechip.quiet_body(corner, codes, en_at=EN_AT, vref=VREF, vdd_after=after)
-    deck = wholechip.deck(f"supply step at {corner.name}", body, control, wholechip.START_UP_TRTOL)
-    log = rfcore.run_ngspice(corner.folder, "step", deck)
-    maxima = stress.read_maxima(log, "pair", len(pairs))
-    junction = stress.read_maxima(log, "junction", len(forward))
+    data, maxima, junction = startup.regulation(corner, codes, ["xip.vpump", "vdd", "ready"], pairs, forward, STOP,
+                                                name="step", title="supply step", en_at=EN_AT, vref=VREF,
+                                                vdd_after=after)
 
-    data = raw.read_raw(corner.folder / "step.raw")
     t = data["time"].real
     vpump = data["v(xip.vpump)"].real
     before = (t >= STEP_AT - HOLD) & (t < STEP_AT)

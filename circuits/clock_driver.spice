@@ -94,10 +94,17 @@ xse1 PH1B SENSE1 VDD VSS clock_driver_inv
 xse2 PH2B SENSE2 VDD VSS clock_driver_inv
 
 * output-switch enables
-* they lead the plates by the 1 ns delay below, so a switch opens before its plate falls
-xpa1 N1 PASS1B VDD VSS clock_driver_inv
+* An enable falls with its N, so a switch opens before its plate falls. It rises only once the
+* plate's first delay stage has switched (EN1, EN2 from D11, D21), so a switch closes as its
+* plate starts to rise: closed with N, 5 ns early, it drew about 1 pC back out of VPUMP into a
+* fly node still at VDD, a 50 mV dip before every transfer. Taken one stage later (from D12) the
+* switch closed so late that a fly node rose 0.29 V over VPUMP at ff_hot; the inverter's strong
+* N (2 um against 1 um P) sets the point between the two.
+xpe1 D11 EN1 VDD VSS clock_driver_inv wn=2 wp=1
+xpa1 N1 EN1 PASS1B VDD VSS clock_driver_nand
 xpa2 PASS1B PASS1 VDD VSS clock_driver_inv
-xpa3 N2 PASS2B VDD VSS clock_driver_inv
+xpe2 D21 EN2 VDD VSS clock_driver_inv wn=2 wp=1
+xpa3 N2 EN2 PASS2B VDD VSS clock_driver_nand
 xpa4 PASS2B PASS2 VDD VSS clock_driver_inv
 
 * phase buffers

@@ -19,6 +19,7 @@ xlsr2 TRIM_RX2 CR2 CR2B VCCD VDD VSS level_shifter
 xclk CLKH RUN PUMP SAMPLE PH1 PH2 PASS1 PASS2 VDD VSS clock_driver
 xpump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD VSS charge_pump
 xcmp VPUMP VREF SAMPLE PUMP REG_OK HIGH VDD VCCD VSS pump_comparator
+xdis HIGH PUMP RUN VPUMP VDD VSS pump_discharge
 * estimated wire load, VPUMP routing to the eight drivers
 cwvp VPUMP VSS 200f
 

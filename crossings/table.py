@@ -10,11 +10,12 @@ RUNS = (("rf", "rf", "command.log"), ("compression", "compression", "command.log
 LIMITS = {"il_tx_db": "at most 1.8", "il_rx_db": "at most 1.8", "iso_db": "at least 20 (25 stretch)",
           "rl_ant_tx_db": "at least 10", "rl_ant_rx_db": "at least 10", "drop_db": "at most 1.0",
           "p1db_dbm": "at least 23 (stretch)", "vmax_v": "at most 5.5",
-          "vpump_low_v": "at least 4.80 *", "vpump_high_v": "at most 5.25 *"}
+          "vpump_low_v": "at least 4.80 *", "vpump_high_v": "at most 5.25 *",
+          "step_low_v": "at least 4.80 *", "step_high_v": "at most 5.25 *"}
 # measures that only feed other figures, and the searches that the bench's may_fail lists
 SKIPPED = {"vdd_final", "vpump_final", "vpump_pp", "vpump_low", "vpump_high", "enter_time", "idd_avg",
            "vmax", "well_forward", "well_forward_ramp", "exit_time", "decision_time", "fall_time",
-           "rise_time", "ron"}
+           "rise_time", "ron", "step_low", "step_high", "headroom"}
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 BEGIN = ".. list-table:: Figures at the crossings"
 END = "The pump log also prints"

@@ -6,8 +6,10 @@ supply, and move the resistors and capacitors with the transistors. The crossing
 specification's ranges the other way round (slow and cold at 3.6 V, fast and hot at 3.0 V,
 passives against transistors), and we run each block's shortest bench there once, outside CI, to
 see whether any block depends on the usual pairing. The figures below are from a run of
-``make crossings`` on 2026-12-25, with the 640 um switch. The drawn core (shunt_switch and trim_bank) is simulated as
-extracted from its layout, as in sign-off, and every other block from its schematic.
+``make crossings`` on 2026-12-25, with the 640 um switch, the retimed output-switch enables and
+the discharge path. The drawn blocks (shunt_switch, trim_bank, charge_pump and pump_comparator)
+are simulated as extracted from their layouts, as in sign-off, and every other block from its
+schematic.
 
 Crossings
 ---------
@@ -76,13 +78,14 @@ form::
 where TAG is the bench name, or ``pump_vref1176`` and ``pump_vref1224`` for the pump. The script
 keeps two runs going, and every bench runs one ngspice process at a time. Consoles go to ``build/crossings/logs/``, and ``build/crossings/status.txt`` lists every
 command as run with its exit status and time. ``crossings/table.py`` writes the table below from
-those logs. The set took 455 s of wall time on an 8-core machine shared with two mission runs.
+those logs. The set took 1,145 s of wall time on an 8-core machine shared with the six runs of
+``make pump-sweep``.
 
 Results
 -------
 
 The Bench column and the column's crossing give the command that made each figure. Limits are
-the specification's rows. Those marked * are the project's regulation window rows, which
+the specification's rows. Those marked * are the project's regulation window and supply-step rows, which
 sign-off also holds with eight mismatch samples at tt. Here the figures are read against the
 limits without mismatch. A figure without a limit is
 printed by its bench but judged by no row.
@@ -292,102 +295,129 @@ printed by its bench but judged by no row.
    * - pump, vref=1.176
      - ``vpump_v``
      -
-     - 4.91249
-     - 4.88137
-     - 4.90487
-     - 4.89354
-     - 4.89539
-     - 4.90951
+     - 4.93508
+     - 4.87493
+     - 4.91687
+     - 4.89503
+     - 4.89901
+     - 4.919
    * - pump, vref=1.176
      - ``ripple_pct``
      -
-     - 1.35078
-     - 1.11076
-     - 1.21173
-     - 1.10456
-     - 1.29302
-     - 1.29418
+     - 1.65232
+     - 1.17262
+     - 1.48195
+     - 1.28064
+     - 1.23856
+     - 1.41164
    * - pump, vref=1.176
      - ``vpump_low_v``
      - at least 4.80 *
-     - 4.8658
-     - 4.83833
-     - 4.86029
-     - 4.85242
-     - 4.84653
-     - 4.8603
+     - 4.88514
+     - 4.83778
+     - 4.87115
+     - 4.85358
+     - 4.86011
+     - 4.87354
    * - pump, vref=1.176
      - ``vpump_high_v``
      - at most 5.25 *
-     - 4.93216
-     - 4.89255
-     - 4.91973
-     - 4.90647
-     - 4.90983
-     - 4.92384
+     - 4.96669
+     - 4.89495
+     - 4.94402
+     - 4.91627
+     - 4.92079
+     - 4.94298
+   * - pump, vref=1.176
+     - ``step_low_v``
+     - at least 4.80 *
+     - 4.8534
+     - 4.82465
+     - 4.83361
+     - 4.83832
+     - 4.82864
+     - 4.84779
+   * - pump, vref=1.176
+     - ``step_high_v``
+     - at most 5.25 *
+     - 5.0099
+     - 4.89164
+     - 5.02549
+     - 4.92047
+     - 4.95257
+     - 4.96074
+   * - pump, vref=1.176
+     - ``vpump_over_vdd_v``
+     -
+     - -0.00981973
+     - -0.0102814
+     - -0.0094658
+     - -0.0108516
+     - -0.00857388
+     - -0.0090596
    * - pump, vref=1.176
      - ``settle_us``
      -
-     - 1.5291
-     - 3.52914
-     - 2.07857
-     - 2.42987
-     - 3.37876
-     - 3.67916
+     - 2.65454
+     - 2.58185
+     - 2.66383
+     - 2.25236
+     - 2.58029
+     - 2.83097
    * - pump, vref=1.176
      - ``idd_ua``
      -
-     - 30.8136
-     - 29.0428
-     - 29.9504
-     - 27.6982
-     - 27.0691
-     - 26.9072
+     - 46.7722
+     - 52.4564
+     - 47.7742
+     - 48.6953
+     - 46.1053
+     - 45.0017
    * - pump, vref=1.176
      - ``vmax_v``
      - at most 5.5
-     - 5.10468
-     - 5.07091
-     - 5.12062
-     - 5.08135
-     - 5.03175
-     - 5.05723
+     - 5.31361
+     - 5.19142
+     - 5.19628
+     - 5.23549
+     - 5.19303
+     - 5.2215
    * - pump, vref=1.176
      - ``well_forward_v``
      -
-     - 0.200144
-     - 0.210461
-     - 0.206298
-     - 0.209945
-     - 0.175378
-     - 0.18218
+     - 0.349801
+     - 0.334934
+     - 0.332817
+     - 0.322303
+     - 0.320638
+     - 0.332095
    * - pump, vref=1.176
      - ``well_forward_ramp_v``
      -
-     - 0.402519
-     - 0.34669
-     - 0.334409
-     - 0.420345
-     - 0.437042
-     - 0.391737
+     - 0.193629
+     - 0.165423
+     - 0.157141
+     - 0.205588
+     - 0.213289
+     - 0.193011
    * - pump, vref=1.176
      - ``low_decisions``
      -
-     - 36
-     - 81
-     - 47
-     - 57
-     - 76
-     - 82
+     - 40
+     - 85
+     - 51
+     - 63
+     - 79
+     - 83
    * - pump, vref=1.176
      - ``transfers``
      -
-     - 36
-     - 81
-     - 47
-     - 57
-     - 76
-     - 82
+     - 40
+     - 85
+     - 51
+     - 63
+     - 79
+     - 83
    * - pump, vref=1.176
      - ``decisions_without_one_transfer``
      -
@@ -402,154 +432,181 @@ printed by its bench but judged by no row.
      -
      - 0
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - pump, vref=1.176
-     - ``transfers_per_low``
-     -
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - pump, vref=1.176
-     - ``dead_time_min_ns``
-     -
-     - 4.241
-     - 4.301
-     - 4.514
-     - 4.313
-     - 4.4
-     - 4.166
-   * - pump, vref=1.176
-     - ``dead_time_mean_ns``
-     -
-     - 4.29371
-     - 4.47046
-     - 4.57559
-     - 4.42757
-     - 4.53597
-     - 4.25256
-   * - pump, vref=1.224
-     - ``vpump_v``
-     -
-     - 5.11604
-     - 5.07783
-     - 5.10269
-     - 5.0894
-     - 5.09544
-     - 5.1025
-   * - pump, vref=1.224
-     - ``ripple_pct``
-     -
-     - 1.29304
-     - 1.56197
-     - 1.14367
-     - 1.14346
-     - 1.27774
-     - 1.84368
-   * - pump, vref=1.224
-     - ``vpump_low_v``
-     - at least 4.80 *
-     - 5.06978
-     - 5.01162
-     - 5.05742
-     - 5.04462
-     - 5.04429
-     - 5.02343
-   * - pump, vref=1.224
-     - ``vpump_high_v``
-     - at most 5.25 *
-     - 5.13593
-     - 5.09093
-     - 5.11577
-     - 5.10281
-     - 5.1094
-     - 5.1175
-   * - pump, vref=1.224
-     - ``settle_us``
-     -
-     - 1.8277
-     - 4.32891
-     - 2.42879
-     - 2.87884
-     - 4.12786
-     - 4.37919
-   * - pump, vref=1.224
-     - ``idd_ua``
-     -
-     - 30.7018
-     - 37.1141
-     - 30.3718
-     - 29.5632
-     - 27.1911
-     - 33.6332
-   * - pump, vref=1.224
-     - ``vmax_v``
-     - at most 5.5
-     - 5.31408
-     - 5.24773
-     - 5.31639
-     - 5.26818
-     - 5.21753
-     - 5.23924
-   * - pump, vref=1.224
-     - ``well_forward_v``
-     -
-     - 0.202548
-     - 0.208799
-     - 0.209304
-     - 0.209008
-     - 0.176387
-     - 0.183252
-   * - pump, vref=1.224
-     - ``well_forward_ramp_v``
-     -
-     - 0.402518
-     - 0.34669
-     - 0.334408
-     - 0.420345
-     - 0.437042
-     - 0.391737
-   * - pump, vref=1.224
-     - ``low_decisions``
-     -
-     - 41
-     - 98
-     - 55
-     - 66
-     - 92
-     - 97
-   * - pump, vref=1.224
-     - ``transfers``
-     -
-     - 41
-     - 98
-     - 55
-     - 66
-     - 92
-     - 97
-   * - pump, vref=1.224
-     - ``decisions_without_one_transfer``
-     -
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - pump, vref=1.224
-     - ``transfers_not_asked``
-     -
-     - 0
-     - 0
-     - -7.10543E-15
+     - 7.10543E-15
      - 0
      - 0
      - 1.42109E-14
+   * - pump, vref=1.176
+     - ``transfers_per_low``
+     -
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - pump, vref=1.176
+     - ``dead_time_min_ns``
+     -
+     - 3.329
+     - 2.605
+     - 3.089
+     - 2.799
+     - 2.351
+     - 2.48
+   * - pump, vref=1.176
+     - ``dead_time_mean_ns``
+     -
+     - 3.57958
+     - 3.16965
+     - 3.54648
+     - 3.21164
+     - 3.03985
+     - 3.06129
+   * - pump, vref=1.224
+     - ``vpump_v``
+     -
+     - 5.13057
+     - 5.07393
+     - 5.11465
+     - 5.08769
+     - 5.09891
+     - 5.11736
+   * - pump, vref=1.224
+     - ``ripple_pct``
+     -
+     - 1.52389
+     - 1.22887
+     - 1.40266
+     - 1.13933
+     - 1.16264
+     - 1.29385
+   * - pump, vref=1.224
+     - ``vpump_low_v``
+     - at least 4.80 *
+     - 5.0809
+     - 5.03477
+     - 5.07028
+     - 5.04792
+     - 5.05833
+     - 5.07463
+   * - pump, vref=1.224
+     - ``vpump_high_v``
+     - at most 5.25 *
+     - 5.15908
+     - 5.09712
+     - 5.14202
+     - 5.10589
+     - 5.11761
+     - 5.14084
+   * - pump, vref=1.224
+     - ``step_low_v``
+     - at least 4.80 *
+     - 5.05156
+     - 5.01736
+     - 5.03684
+     - 5.03329
+     - 5.02889
+     - 5.04239
+   * - pump, vref=1.224
+     - ``step_high_v``
+     - at most 5.25 *
+     - 5.18887
+     - 5.08709
+     - 5.18435
+     - 5.11796
+     - 5.14297
+     - 5.15998
+   * - pump, vref=1.224
+     - ``vpump_over_vdd_v``
+     -
+     - -0.00990592
+     - -0.0103058
+     - -0.00945717
+     - -0.0108801
+     - -0.0087446
+     - -0.009081
+   * - pump, vref=1.224
+     - ``settle_us``
+     -
+     - 2.5595
+     - 3.18094
+     - 2.6975
+     - 2.13037
+     - 3.12949
+     - 3.38107
+   * - pump, vref=1.224
+     - ``idd_ua``
+     -
+     - 46.7104
+     - 53.458
+     - 49.699
+     - 49.9297
+     - 49.8466
+     - 50.0621
+   * - pump, vref=1.224
+     - ``vmax_v``
+     - at most 5.5
+     - 5.47813
+     - 5.35425
+     - 5.41777
+     - 5.40268
+     - 5.40049
+     - 5.45215
+   * - pump, vref=1.224
+     - ``well_forward_v``
+     -
+     - 0.322775
+     - 0.28429
+     - 0.346869
+     - 0.317399
+     - 0.330903
+     - 0.365816
+   * - pump, vref=1.224
+     - ``well_forward_ramp_v``
+     -
+     - 0.193615
+     - 0.165408
+     - 0.157129
+     - 0.205571
+     - 0.213271
+     - 0.192994
+   * - pump, vref=1.224
+     - ``low_decisions``
+     -
+     - 45
+     - 97
+     - 59
+     - 72
+     - 92
+     - 95
+   * - pump, vref=1.224
+     - ``transfers``
+     -
+     - 45
+     - 97
+     - 59
+     - 72
+     - 92
+     - 95
+   * - pump, vref=1.224
+     - ``decisions_without_one_transfer``
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pump, vref=1.224
+     - ``transfers_not_asked``
+     -
+     - 0
+     - 1.42109E-14
+     - 0
+     - 0
+     - 0
+     - 0
    * - pump, vref=1.224
      - ``transfers_per_low``
      -
@@ -562,32 +619,34 @@ printed by its bench but judged by no row.
    * - pump, vref=1.224
      - ``dead_time_min_ns``
      -
-     - 4.232
-     - 4.298
-     - 4.472
-     - 4.278
-     - 4.409
-     - 4.128
+     - 3.18
+     - 2.526
+     - 2.746
+     - 2.608
+     - 2.302
+     - 2.36
    * - pump, vref=1.224
      - ``dead_time_mean_ns``
      -
-     - 4.29465
-     - 4.4569
-     - 4.58031
-     - 4.42577
-     - 4.52313
-     - 4.28579
+     - 3.42927
+     - 3.15528
+     - 3.39081
+     - 3.08723
+     - 2.99331
+     - 3.03429
 
 The pump log also prints the measures behind these figures (``vdd_final``, ``vpump_final``,
-``vpump_pp``, ``vpump_low``, ``vpump_high``, ``enter_time``, ``idd_avg``, ``vmax``,
-``well_forward`` and ``well_forward_ramp``), which repeat the table in other units, and the
+``vpump_pp``, ``vpump_low``, ``vpump_high``, ``step_low``, ``step_high``, ``headroom``,
+``enter_time``, ``idd_avg``, ``vmax``, ``well_forward`` and ``well_forward_ramp``), which repeat
+the table in other units, and the
 search measures that the bench's ``may_fail`` lists (``exit_time``, ``decision_time``,
 ``fall_time``, ``rise_time``).
 
 Misses and failures
 -------------------
 
-Every one of the 30 runs exited with status 0, and no gating row was missed at any crossing. The
+Every one of the 30 runs exited with status 0, and no row was missed at any crossing, the pump's
+supply-step rows included. The
 kept trim codes lie between 2 and 6, inside the range. The isolation stretch row (at least
 25 dB) is met at every crossing, the least being 26.10 dB at ff_hot_3v0. At ss_cold_3v6 the
 compression sweep reached 30 dBm with 0.989 dB of compression, so its ``p1db_dbm`` is the end of
@@ -602,11 +661,15 @@ Closest margins
   stays under 5.23 V. The safe input there is 18.2 dBm. At every other crossing the largest pair
   is a trim bit's, at most 5.367 V (ss_passives_low).
 * ``pump.vpump_low_v`` at ff_hot_3v0 with VREF 1.176 V is 4.838 V against 4.80 V (38 mV),
-  without mismatch.
-* ``pump.vpump_high_v`` is highest at ss_cold_3v6 with VREF 1.224 V, 5.136 V against 5.25 V
-  (114 mV), without mismatch.
-* The pump's ripple reaches 1.84 % at fs_cold with VREF 1.224 V, the most of any run, against the
-  whole circuit's 2 % row.
+  without mismatch, and ``pump.step_low_v`` there 4.825 V (25 mV).
+* ``pump.step_high_v`` is highest at ss_cold_3v6 with VREF 1.224 V, 5.189 V against 5.25 V
+  (61 mV), without mismatch; ``pump.vpump_high_v`` there is 5.159 V.
+* The pump's ripple reaches 1.65 % at ss_cold_3v6 with VREF 1.176 V, the most of any run, against
+  the whole circuit's 2 % row.
+* The pump bench's own ``vmax_v`` reaches 5.478 V at ss_cold_3v6 with VREF 1.224 V and its
+  ``well_forward_v`` 0.366 V at fs_cold, both at the release of a held output-switch gate after
+  the supply step (design notes, Supply steps); no row judges the pump bench's pairs or
+  junctions, and the whole circuit's rows are held on the start-up and power-up runs.
 
 Netlists used
 -------------

@@ -4,11 +4,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import CORNERS, result_rows
+from results_table import CORNERS, result_rows, rows
 
 DATASHEET = Path("doc/datasheet.rst")
 FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$")
-VREFS = ("1.176", "1.224")
 SAFE_PAIR = re.compile(r"^safe input set by (\S+) to (\S+)$", re.MULTILINE)
 UNTRIMMED = (("il_tx", "insertion loss TX to ANT", "dB"), ("il_rx", "insertion loss ANT to RX", "dB"),
              ("iso", "isolation, worst in band", "dB"), ("rl_ant_tx", "ANT return loss, transmit", "dB"),
@@ -39,8 +38,9 @@ def list_table(header, body):
 
 def results(out, run):
     body = result_rows(Path(out) / "spec" / "values.csv")
-    lines = [f"Made by ``{run}``. Extracted core means that the bench simulated shunt_switch, "
-             "trim_bank and charge_pump as extracted from their layouts, with every other block "
+    lines = [f"Made by ``{run}``. Extracted core means that the bench simulated the drawn blocks it "
+             "holds (shunt_switch, trim_bank, charge_pump, pump_comparator) as extracted from their "
+             "layouts, with every other block "
              "from its schematic. A worst figure over samples or over VREF values counts the runs "
              "in parentheses. The trimmed codes are those that the rf bench kept at each corner.",
              ""]
@@ -100,25 +100,42 @@ def large_signal(out, run):
                                                      ["pair that sets it"] + body["pair"]])
 
 
+def vref_values(figure):
+    """The VREF values at which the rows hold a pump figure, as the run folders name them."""
+    found = sorted({value for row in rows() if row["figure"] == f"pump.{figure}"
+                    for value in row.get("at", {}).get("vref", [])})
+    if not found:
+        raise SystemExit(f"no row holds pump.{figure} at a VREF value")
+    # as signoff writes them in the run folders' names, 0 as 0.0
+    return [str(float(value)) for value in found]
+
+
+def pump_figures(out, vref, names):
+    cells = {name: [] for name in names}
+    for corner in CORNERS:
+        figures = bench_figures(out, "pump", f"{corner}_vref_{vref}", "run.log")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SystemExit(f"pump at {corner}, VREF {vref} V: no {', '.join(missing)}")
+        for name in names:
+            cells[name].append(f"{figures[name]:.3f}")
+    return cells
+
+
 def supply_steps(out, run):
-    names = ("vpump_low_v", "vpump_high_v", "step_low_v", "step_high_v")
     body = []
-    for vref in VREFS:
-        cells = {name: [] for name in names}
-        for corner in CORNERS:
-            figures = bench_figures(out, "pump", f"{corner}_vref_{vref}", "run.log")
-            missing = [name for name in names if name not in figures]
-            if missing:
-                raise SystemExit(f"pump at {corner}, VREF {vref} V: no {', '.join(missing)}")
-            for name in names:
-                cells[name].append(f"{figures[name]:.3f}")
+    for vref in vref_values("step_high_v"):
+        cells = pump_figures(out, vref, ("vpump_low_v", "vpump_high_v", "step_low_v", "step_high_v"))
         body += [[f"lowest VPUMP in regulation, VREF {vref} V"] + cells["vpump_low_v"],
                  [f"highest VPUMP in regulation, VREF {vref} V"] + cells["vpump_high_v"],
                  [f"lowest VPUMP through the steps, VREF {vref} V"] + cells["step_low_v"],
                  [f"highest VPUMP through the steps, VREF {vref} V"] + cells["step_high_v"]]
+    for vref in vref_values("vpump_over_vdd_v"):
+        cells = pump_figures(out, vref, ("vpump_over_vdd_v",))
+        body += [[f"lowest VPUMP - VDD over 60 cycles after RUN, VREF {vref} V"] + cells["vpump_over_vdd_v"]]
     lines = [f"VPUMP (V) on the pump bench of ``{run}``, with VDD stepped 0.3 V away in 1 us once the "
              f"loop regulates and back 1 us later (up first from 3.0 and 3.3 V, down first from "
-             f"3.6 V), charge pump extracted.", ""]
+             f"3.6 V), charge pump and comparator extracted.", ""]
     return lines + list_table(["Figure", *CORNERS], body)
 
 

@@ -13,6 +13,28 @@ drives its resistance to zero near 100 V for a 12 um body and near 15 V for a 1.
 short R_S or R_D admits a second, false solution. R_D and R_S (and the 20 k ANT bleed) are now
 res_high_po, which is linear. The gate, body and well feeds stay res_xhigh_po at 12.7 um.
 
+False operating point in the comparator's divider
+-------------------------------------------------
+With the discharge path added, the pump bench at ss_hot came up with VPUMP at -1 V before the
+supply ramp and stayed 0.8 V under VDD, drawing 1.8 mA. The initial operating point, solved with
+every supply at 0 V, had the comparator's DIV at -4126 V: res_xhigh_po's voltage coefficient
+turns a 200 k segment's resistance negative some hundreds of volts across it, which admits a
+second solution, and the extra devices moved Newton's path onto it. With every supply starting
+at 0 V the true operating point is all zeros, so the pump bench now starts its transient with
+``uic`` from there instead of solving for one.
+
+The pump sweep then found the same kind of solution inside the transient. At fs_3v6_m40_rlow_clow
+(VREF 1.176 V) a close decision left the StrongARM's X and Y half-way for 4 ns, and on the next
+trapezoidal step the inner head node of one divider segment next to DIV converged to -40 V, after
+which DIV fell as VPUMP rose and the loop pumped VPUMP to 52 V; two more runs at fs, 3.6 V and
+-40 C failed alike (27 V and 35 V, and 2.4 V with 2.3 mA). The same deck ran correctly with
+reltol 1e-4 (244 s against 107 s at ss_3v0_m40_rhigh_chigh, the figures within 0.03 points of
+ripple and 3 mV of the trapezoidal run) and with Gear integration (150 s, within 0.02 points and
+3 mV of the reltol run), so the pump bench integrates with Gear. No device was taken out, and
+without the discharge path the trapezoidal run of that corner was correct too. The whole-circuit
+benches solve their own operating points and integrate as before; none of their runs at the
+four sign-off corners showed the fault.
+
 Trim code at the edge of the range
 ----------------------------------
 With C2 at 0.61 pF the trim search kept code 1 at tt, leaving little room towards the high-cap
@@ -344,12 +366,12 @@ pump deck.
 ss_cold, ss_hot and ff_hot with VREF at 1.224 V (schematic pump), over 5.25 V at every corner,
 and held 4.813 to 4.828 V on the step down with VREF at 1.176 V. The rise is smaller than the
 0.55 V first estimated because the reservoir is 17.7 pF and not 35 pF. The figures of the drawn
-pump are in the results table and the datasheet (Supply steps). Rows ``supply_step_high`` and
-``supply_step_high_mismatch`` are listed as unmet. One whole-circuit run checks the same step at
-its worst corner (``signoff sim signoff/tr_switch.toml supply_step --corner ss_cold``, VREF at
-1.224 V, the step 6.5 us in with READY high): VPUMP reached 5.337 V and fell to 5.008 V, READY
-never fell, the largest pair was 5.337 V (a fly node of the pump against VSS) and the most
-forward junction 0.540 V, the figure that the start-up run already lists.
+pump were 5.27 to 5.33 V. One whole-circuit run at the worst corner (``signoff sim
+signoff/tr_switch.toml supply_step --corner ss_cold``, VREF at 1.224 V, the step 6.5 us in with
+READY high) reached 5.337 V and fell to 5.008 V; READY never fell, the largest pair was 5.337 V
+(a fly node of the pump against VSS) and the most forward junction 0.540 V, the figure that the
+start-up run already lists. Rows ``supply_step_high`` and ``supply_step_high_mismatch`` missed
+until the fix below.
 
 **The discharge paths tried.** Each was opened by the comparator's decision latch, brought out
 of pump_comparator as its port HIGH, and run at the four corners on the pump bench with the
@@ -387,8 +409,9 @@ schematic comparator decides nothing with VREF at 0 or 0.6 V (DIV sits near 0.8 
 thick-oxide pair's threshold), but the drawn one came up with HIGH set, and the path without the
 arm pulled VPUMP 0.66 V below VDD within 60 cycles at tt.
 
-**Why no path is in the circuit.** Every path costs ripple, and the whole circuit's ripple at
-ss_cold has little room. Start-up runs at ss_cold (row regulation_stability, limit 2 %):
+**Why none of these was kept.** Every path costs ripple, and the whole circuit's ripple at
+ss_cold had little room. Start-up runs at ss_cold (row regulation_stability, limit 2 %), before
+the enable timing below:
 
 .. list-table::
    :header-rows: 1
@@ -422,11 +445,7 @@ ss_cold has little room. Start-up runs at ss_cold (row regulation_stability, lim
      - NMOS to VSS, 1.4 MOhm
      - 2.425
 
-So the path adds about 0.17 points, and 0.08 is left. A 2 MOhm path took only 0.05 points off
-the pump bench's ripple and left 10 mV on the step. What would do it is more reservoir with the
-path scaled alike (the transfer ripple falls with the reservoir, the path's droop a decision and
-its pull on a step stay), at the cost of start-up time and area, or a path opened only above a
-second, higher threshold. Both are for the next attempt.
+A path adds about 0.17 points and the drawn comparator about 0.1, where 0.08 was left.
 
 **The divider's segments.** The drawing of pump_comparator moved the divider's 200 k segments from
 0.5 um (which the kit does not draw) to 0.69 um, and that alone took the whole circuit's ripple at
@@ -434,15 +453,93 @@ ss_cold from about 1.74 to 1.93 %: the string's own capacitance lags DIV behind 
 (27.15 um long) the ripple came back, but the narrower segments match worse and the comparator's
 offset over 8 samples reached -17.0 mV against its 15 mV limit. The cell keeps 0.69 um.
 
-**The full sweep.** ``make pump-sweep`` ran the pump bench at all 80 ends of the ranges with
-VREF at both ends (doc/pump_sweep.rst). No run failed. The step up passed 5.25 V in all 80 runs
-at VREF 1.224 V (up to 5.334 V at fs_3v0_m40_rhigh_chigh), the miss listed above; every other
-judged figure held, the lowest VPUMP on a step down 4.806 V and the ripple at most 1.94 %.
+**Where the ripple came from.** On the pump bench at ss_cold with VREF at 1.224 V the ripple was
+93 mV, and 52 mV of it was one dip before every transfer: the output switch's enable rose with N,
+5 ns before its plate, so the switch closed onto a fly node still at VDD (3.0 V) and drew it up
+to VPUMP (5.1 V), about 1 pC out of the reservoir, which the plate then pushed back. The enable
+now rises only once the plate's first delay stage has switched (clock_driver, EN1 and EN2 from
+D11 and D21) and still falls with N, so the switch still opens before its plate falls. Three
+taps were run on the pump bench (schematic comparator, extracted pump, no path):
 
-**The drawn comparator.** Its compacted wiring still adds about 0.1 points of ripple at ss_cold,
-which the 2 % limit does not have, so the whole-circuit benches simulate the extracted
-charge_pump and pump_comparator's schematic. pump_comparator is drawn, extracted and signed off on
-its own (its configuration, with the offset row).
+.. list-table::
+   :header-rows: 1
+
+   * - Enable
+     - Ripple at ss_cold (%)
+     - Fly node over VPUMP at ff_hot (V)
+   * - N (before)
+     - 1.82 to 1.86
+     - about 0.22 (the sweep's ff corners)
+   * - NAND of N and D12, the second stage
+     - 0.77 to 0.88
+     - 0.29
+   * - NAND of N and an inverter on D11, wn 1, wp 2
+     - 1.36 to 1.42
+     - 0.23
+   * - the same inverter with wn 2, wp 1 (kept)
+     - 1.23 to 1.34
+     - 0.24
+
+From D12 the switch closed so late that the plate lifted the fly node 0.29 V over VPUMP before it
+conducted at ff_hot (3.6 V, where the fly node meets VPUMP early in the plate's rise), too close
+to the 0.3 V that row well_junction_forward allows. The kept inverter sets a point between.
+Every transfer still matched one low decision at every corner.
+
+**The path.** pump_discharge sinks VPUMP into VSS through 1.4 MOhm (seven 200 k segments in one
+0.69 um strip) and a 1 um NMOS, opened by HIGH while an arm latch is set. The latch is set by the
+first pump request after RUN and cleared while RUN is low, so it stands in for the regulated
+flag, which lies on the far side of the level shifters: with VREF missing no decision is low and
+the path never opens. The path takes 3.6 uA at 5.0 V, 0.18 pC in a 50 ns decision, 8 mV on
+VPUMP's 21 pF. It returns to VSS and not to VDD, because its switch then needs no VDD-to-VPUMP
+shifter, whose undershoot and crowbar current sank the VDD-returned paths above. With it and the
+new enable, the pump bench on the drawn pump and the schematic comparator held the steps at all
+four corners (ss_cold: 5.204 V highest at VREF 1.224 V, 4.843 V lowest at VREF 1.176 V), and on
+the drawn comparator 5.214 and 4.842 V with 1.44 to 1.50 % ripple. The whole circuit's start-up
+at ss_cold, drawn comparator and pump, with the path: 1.808 % ripple and 3.18 us settling
+(1.843 % and 3.16 us before, schematic comparator, no path), 46.3 uA of supply current. The
+whole-circuit step at ss_cold (``supply_step`` bench, VREF at 1.224 V): VPUMP 5.131 V before the
+step, 5.208 V highest and 5.033 V lowest through it, READY never fell, the largest pair 5.287 V
+(FLY2 against VSS) and the most forward junction 0.531 V (the comparator's latch stack node, as
+in the start-up run).
+
+**The window's low end.** The path adds one decision's droop, 8 mV, under the comparator's trip
+point before the next low decision pumps; the enable timing took the 50 mV dip away. The lowest
+VPUMP in regulation over 8 mismatch samples at tt is 4.855 V with VREF at 1.176 V (4.795 V
+before), and 4.833 V on the step down (4.776 V before).
+
+**What it costs.** The path is open on most decisions in regulation, so the pump replaces its
+3.6 uA from VDD at twice the current, and the supply current at ss_cold rose from 24 to 41 uA
+on the pump bench (schematic comparator); the whole circuit drew 46.3 uA there, against the
+specification's 150 uA. A path opened only above a second threshold would not cost this, at the
+price of a second comparator.
+
+**A missing VREF.** With VREF at 0 V the comparator reads every decision high. Row
+``missing_reference_hold`` holds VPUMP - VDD at -0.3 V or above for the 60 cycles after RUN
+(tr_control stops the pump after 64) at every corner: -0.13 to -0.25 V, the divider and the
+loads alone. The fault ``discharge_unarmed`` (the enable taken from HIGH alone, without the latch)
+pulls it to -0.53 to -0.66 V, and the row catches it.
+
+**A gate over VPUMP after a step up.** After a 0.3 V step up, the first transfer's release lifts
+the held output-switch gate (GATE1 or GATE2) up to 0.34 V over VPUMP for about 3 ns at ss_cold and
+0.32 to 0.33 V at tt: the gate was boosted down from VPUMP before the step, through its 120 fF
+from a VDD-swing LIFT, and rises by 0.82 of the new VDD while the path has brought VPUMP back
+down, so it ends 0.82 times the VDD step over it, with no keeper on until the other gate falls.
+Without the path VPUMP stayed high after the step and the same release reached 0.16 V. It
+appears only in the pump bench's well_forward_v, which no row judges; row well_junction_forward
+is held on the start-up run, which does not step the supply, and is listed at 0.53 V for other
+nodes. The fix is a release keeper in charge_pump, a PMOS from each gate to VPUMP driven by its
+own boosted node that falls before the gate rises; it is not drawn yet.
+
+**The full sweep.** Before the path, ``make pump-sweep`` ran the pump bench at all 80 ends of the
+ranges with VREF at both ends. No run failed. The step up passed 5.25 V in all 80 runs at VREF
+1.224 V (up to 5.334 V at fs_3v0_m40_rhigh_chigh); every other judged figure held, the lowest
+VPUMP on a step down 4.806 V and the ripple at most 1.94 %. The sweep of the circuit with the
+path is in doc/pump_sweep.rst.
+
+**The drawn comparator.** The whole-circuit benches and the pump bench now simulate the extracted
+pump_comparator as well as the extracted charge_pump, shunt_switch and trim_bank. Its extracted
+decision latch raised the start-up run's most forward junction at ss_cold from 0.520 to 0.532 V
+(xcmp's xla stack node over VDD, the node that row well_junction_forward already lists).
 
 Mismatch
 --------
@@ -877,6 +974,8 @@ opens about 1 ns before its plate rises and VPUMP dips 50 mV into the still-low 
 every transfer. Gating the switch enable with its own plate removed the dip (0.67 %) but gave 62
 transfers for 50 decisions, so it was not kept. The reservoir was raised to twelve plates (1.75 %
 at tt, 2.05 % at ff_hot) and then to fourteen (1.77 % at ff_hot, settling 2.9 us at ss_cold).
+The enable is now gated by the plate driver's first delay stage, which the plate's own load does
+not reach, and the dip is gone without extra transfers (Supply steps, where the ripple came from).
 
 Reservoir size misstated
 ------------------------

@@ -217,12 +217,14 @@ part that would cover it is not built yet.
      - With the reservoir on VDD a 0.3 V VDD step up at the top of the window lifts VPUMP to
        about 5.55 V, bled at 29 mV/us, and no bench steps the supply.
      - serious
-     - Stated as a hazard of use in the datasheet with the measured rise (5.27 to 5.31 V). The
-       pump bench steps VDD 0.3 V each way at every corner; four discharge paths were tried and
-       none fits the whole circuit's ripple at ss_cold (design notes, Supply steps), so the
-       step-high rows are listed as unmet.
-     - rows supply_step_high, supply_step_low and their mismatch rows on the pump bench; the
-       ``supply_step`` bench for one whole-circuit run; ``signoff/pending``
+     - The pump bench steps VDD 0.3 V each way at every corner. A discharge path
+       (pump_discharge, 1.4 MOhm to VSS on high decisions, armed by the first pump request)
+       takes the step back, after the output-switch enables were retimed to remove the dip that
+       had used the ripple's room (design notes, Supply steps). A missing VREF leaves the path
+       shut; a fault that opens it without the arm is caught.
+     - rows supply_step_high, supply_step_low and their mismatch rows on the pump bench; row
+       missing_reference_hold and the fault ``tests/faults/discharge_unarmed.patch``; the
+       ``supply_step`` bench for one whole-circuit run; ``make pump-sweep``
    * - X3
      - The missions started 13.5 minutes into the sign-off run behind the start-up runs, and
        each start-up run held four cores while sign-off counted one.
@@ -284,7 +286,8 @@ part that would cover it is not built yet.
        the power-up junctions, and the pump bench's gate load returns to the wrong rail.
      - serious
      - The step runs load VPUMP as the whole circuit does (3.5 pF to VSS from the ``vpump_load``
-       bench, against 10 pF before). The discharge path is still open, as under X2.
+       bench, against 10 pF before). The reservoir stays on VDD and the step is taken back by
+       the discharge path of X2.
      - the ``vpump_load`` bench and the pump bench's step rows
    * - Y5
      - At 5.8 GHz the present trim bank alone nearly fills the port side's optimum, and moving

@@ -96,7 +96,7 @@ def result_rows(values_csv):
 def table(values_csv, run):
     lines = [BEGIN, "",
              f"Made by `{run}`. In the source column, extracted core means that the bench simulated "
-             "shunt_switch, trim_bank and charge_pump as extracted from their layouts, with every "
+             "the drawn blocks it holds (shunt_switch, trim_bank, charge_pump, pump_comparator) as extracted from their layouts, with every "
              "other block from its schematic (sign-off's own table calls such a mixed run "
              "schematic). A worst figure over samples or over VREF values counts the runs in "
              "parentheses.", "",

@@ -31,16 +31,28 @@ def good():
 # limits and VREF values
 
 def test_limits_come_from_the_rows_on_the_pump_bench(limits):
-    assert limits == {"vpump_low_v": [{"min": 4.8, "unit": "V"}], "vpump_high_v": [{"max": 5.25, "unit": "V"}],
-                      "step_low_v": [{"min": 4.8, "unit": "V"}], "step_high_v": [{"max": 5.25, "unit": "V"}],
-                      "ripple_pct": [{"max": 2, "unit": "%"}]}
-    assert pump_table.limit_text("ripple_pct", limits) == "at most 2 %"
+    held_at = ("1.176", "1.224")
+    assert limits == {"vpump_low_v": [{"min": 4.8, "unit": "V", "vref": held_at}],
+                      "vpump_high_v": [{"max": 5.25, "unit": "V", "vref": held_at}],
+                      "step_low_v": [{"min": 4.8, "unit": "V", "vref": held_at}],
+                      "step_high_v": [{"max": 5.25, "unit": "V", "vref": held_at}],
+                      "ripple_pct": [{"max": 2, "unit": "%", "vref": held_at}],
+                      "vpump_over_vdd_v": [{"min": -0.3, "unit": "V", "vref": ("0.0",)}]}
+    assert pump_table.limit_text("ripple_pct", limits) == "at most 2 % at VREF 1.176 and 1.224 V"
+    assert pump_table.limit_text("vpump_over_vdd_v", limits) == "at least -0.3 V at VREF 0.0 V"
     assert pump_table.limit_text("idd_ua", limits) == "not judged"
 
 
 def test_vref_values_come_from_the_rows(monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert pump_table.vref_values() == [1.176, 1.224]
+    assert pump_table.vref_values() == [0, 1.176, 1.224]
+
+
+def test_vref_values_of_the_run_come_from_its_command():
+    assert pump_table.run_vrefs("signoff sim x pump --corner tt --out o --at vref=0,1.176,1.224") == [
+        "0.0", "1.176", "1.224"]
+    with pytest.raises(SystemExit, match="no --at vref="):
+        pump_table.run_vrefs("signoff sim x pump --corner tt --out o")
 
 
 # parsing
@@ -90,6 +102,20 @@ def test_a_missing_figure_fails_the_run(copied):
     assert failure == "printed no dead_time_min_ns, dead_time_mean_ns"
 
 
+def test_a_run_without_a_low_decision_needs_no_transfer_figures(copied):
+    out, folder = copied
+    log = folder / "run.log"
+    text = "".join(line for line in log.read_text().splitlines(keepends=True)
+                   if not line.startswith(("dead_time", "transfers_per_low", "low_decisions")))
+    log.write_text(text + "low_decisions = 0\n")
+    found, failure = pump_table.read_run(out, "tt", "1.2", {"tt vref=1.2": None})
+    assert failure is None
+    assert pump_table.shown(found, "dead_time_min_ns") == "no transfer"
+    log.write_text(text + "low_decisions = 3\n")
+    assert pump_table.read_run(out, "tt", "1.2", {"tt vref=1.2": None})[1] == (
+        "printed no transfers_per_low, dead_time_min_ns, dead_time_mean_ns")
+
+
 def test_a_schematic_charge_pump_fails_the_run(copied):
     out, folder = copied
     (folder / "cells.spice").write_text(".subckt charge_pump PH1 PH2 PASS1 PASS2 RUN VPUMP VDD VSS\n.ends\n")
@@ -136,6 +162,15 @@ def test_every_miss_is_named(limits):
         "step_high_v over 5.25")
 
 
+def test_a_limit_holds_only_at_its_rows_vref_values(limits):
+    missing_reference = good() | {"vpump_v": "3.1", "vpump_low_v": "3.08", "vpump_high_v": "3.13",
+                                  "step_low_v": "3.0", "step_high_v": "3.3", "vpump_over_vdd_v": "-0.25"}
+    assert pump_table.misses(missing_reference, limits, vref="0.0") == []
+    drained = missing_reference | {"vpump_over_vdd_v": "-0.6"}
+    assert pump_table.misses(drained, limits, vref="0.0") == ["vpump_over_vdd_v under -0.3"]
+    assert pump_table.misses(good() | {"vpump_over_vdd_v": "-0.6"}, limits, vref="1.176") == []
+
+
 def test_a_failure_outranks_the_misses():
     assert pump_table.verdict("no run.log", ["ripple_pct over 2"]) == "run failed: no run.log"
 
@@ -161,14 +196,15 @@ def test_every_run_is_a_line_and_failures_fail(limits, tmp_path):
     assert text.endswith("\n" + pump_table.END + "\n") and "\nold\n" not in text
     assert "covered 3 of the 80 corners of ``sweep/sweep.toml``, and the other 77 were not run." in text
     assert "Each corner ran at VREF 1.176 and 1.224 V." in text
+    assert "The rows also hold the pump bench at VREF 0.0 V, which this run left out." in text
     assert "373 s of wall time and 712 s of CPU on AMD EPYC, 8 logical CPUs, and signoff exited with status 1" in text
     assert "Of its 6 runs, 1 failed and 1 missed a limit." in text
     assert "* ff_3v6_p85_rlow_clow at VREF 1.176 V: ngspice failed: timestep too small" in text
     for corner in table.record(RUN)["corners"]:
         for vref in ("1.176", "1.224"):
             assert text.count(f"   {corner},{vref},") == 2
-    assert "   ripple_pct,at most 2 %,2.03,ss_3v0_m40_rhigh_chigh at 1.224 V" in text
-    assert "   step_low_v,at least 4.8 V,4.8,ss_3v0_m40_rhigh_chigh at 1.176 V" in text
+    assert "   ripple_pct,at most 2 % at VREF 1.176 and 1.224 V,2.03,ss_3v0_m40_rhigh_chigh at 1.224 V" in text
+    assert "   step_low_v,at least 4.8 V at VREF 1.176 and 1.224 V,4.8,ss_3v0_m40_rhigh_chigh at 1.176 V" in text
     assert ("   ss_3v0_m40_rhigh_chigh,1.224,5.1,4.82872,5.134,2.03,4.81635,5.151,2.82836,44.1461,"
             "missed: ripple_pct over 2") in text
     assert "   ss_3v0_m40_rhigh_chigh,1.176,4.8874,4.81022,4.90214,1.71,4.8,4.92534,2.82836,44.1461,met" in text

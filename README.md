@@ -26,7 +26,8 @@ comparator, whose drawn wiring adds ripple that the whole circuit has no room fo
          gate_driver <--- VPUMP ---> gate_driver           (and one for each of the six trim bits)
                             |
   CLK -> level_shifter -> clock_driver -> charge_pump -> VPUMP -> pump_comparator (VREF)
-                            ^ one edge per low decision                 | REG_OK
+                            ^ one edge per low decision      ^          | REG_OK, HIGH
+                                                  pump_discharge <------'  (high decisions, once armed)
   EN, MODE_TX -> tr_control (VCCD logic) -> level_shifter -> gate drivers, pump enable
   TRIM_TX, TRIM_RX -> level_shifter -> trim-bit gate drivers
 ```
@@ -141,8 +142,9 @@ reservoir units beside that.
 | gate_driver | `circuits/gate_driver.spice` | VDD-to-VPUMP shifter and inverter for the gate with a 0.5 pF output capacitor, VDD inverter (16 um and 32 um) for drain and source bias |
 | level_shifter | `circuits/level_shifter.spice` | VCCD to VDD, reads an absent VCCD as 1 |
 | charge_pump | `circuits/charge_pump.spice`, `layout/charge_pump.tcl` | cross-coupled doubler, 2 x 0.5 pF fly, 17.7 pF reservoir returned to VDD, precharge to VDD |
-| clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages |
+| clock_driver | `circuits/clock_driver.spice` | toggle stage (one transfer a low decision), non-overlap generator, phase buffers, MIM-loaded delay stages, output-switch enables that close as the plate starts to rise |
 | pump_comparator | `circuits/pump_comparator.spice`, `layout/pump_comparator.tcl` | 5 MOhm divider with matched capacitive divider, StrongARM on both CLK edges, REG_OK onto VCCD, the decision latch as HIGH |
+| pump_discharge | `circuits/pump_discharge.spice` | VPUMP into VSS through 1.4 MOhm while HIGH is set, armed by the first pump request after RUN, so a supply step up is taken back within the step |
 | tr_control | `rtl/tr_control.sv` | enable, regulated flag, 64-cycle start timeout, make-before-break, READY |
 | tr_switch | `circuits/tr_switch.spice` | the whole IP below tr_control, which the testbenches run in d_cosim with Icarus |
 | tr_switch_model | `model/tr_switch_model.sv`, `model/pump_model.sv`, `model/rf_model.sv` | real-number SystemVerilog model of the whole IP for the radio's testbench: tr_control's RTL, the pump's approach to its level with one transfer a low decision, and both pi networks as two-port matrices |
@@ -184,7 +186,7 @@ builds the drawn core with Magic (`make layout`), and runs `signoff run` on ever
 in `signoff/`. Six records are kept outside CI: `make crossings` runs the shortest benches at
 the crossings into `doc/crossings.rst`'s table, `make sweep` runs the rf bench at every
 combination of the ends of the specification's ranges into `doc/sweep.rst`, `make pump-sweep`
-runs the pump bench at the same corners and at both VREF values into `doc/pump_sweep.rst`, `make budget` holds
+runs the pump bench at the same corners and at the VREF values of its rows (0, 1.176 and 1.224 V) into `doc/pump_sweep.rst`, `make budget` holds
 each port side's shunt capacitance against the loss optimum (design notes, Isolation of 25 dB),
 `make long-stress` holds the 18 dBm stress for 1.5 us at ff_hot, and `make calibration` sweeps
 both trim codes with the behavioural model at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
