@@ -106,8 +106,8 @@ def vref_values(figure):
                     for value in row.get("at", {}).get("vref", [])})
     if not found:
         raise SystemExit(f"no row holds pump.{figure} at a VREF value")
-    # as signoff writes them in the run folders' names, 0 as 0.0
-    return [str(float(value)) for value in found]
+    # as signoff run writes them in its run folders' names: as the rows give them (0, not 0.0)
+    return [str(value) for value in found]
 
 
 def pump_figures(out, vref, names):

@@ -146,7 +146,9 @@ ramp (row well_junction_forward_powerup). Three attempts are recorded:
    comparator latch's NOR reads 0.52 V at ss_cold in the start-up run (0.45 to 0.52 V over the
    four corners, after the mode-change and start-time changes), and the power-ups 0.39 to
    0.53 V, each run now in a row of its own. With the 640 um switch the same node reads 0.55 V at
-   ss_cold (0.45 to 0.55 V) and the power-ups 0.39 to 0.53 V.
+   ss_cold (0.45 to 0.55 V) and the power-ups 0.39 to 0.53 V. With the drawn comparator, the
+   retimed pump enables and the discharge path (fresh clone of bd07026) the node reads 0.53 V at
+   ss_cold (0.38 to 0.53 V over the four corners) and the power-ups 0.39 to 0.53 V.
 
 The drawn core
 --------------
@@ -913,6 +915,63 @@ own cost is not separable here. The comparator fault runs the pump rows, which a
 A fresh-clone run of fd45a4e (c0a054d with these records) alone on the machine took 1,715 s, a ratio of 1.04 to a1930ca's
 1,646 s and 1.03 to 9c9338d's 1,672 s, with 11,017 s of CPU (pump 1,812 s), its spec group 1,346 s
 and its faults 280 s.
+
+The discharge path and the drawn comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The fresh-clone run of bd07026 (pump_discharge and the extracted pump_comparator in every
+whole-circuit bench and the pump bench, the pump bench with Gear integration and four more runs
+at VREF 0 V for row missing_reference_hold, the fault discharge_unarmed) ran alone on the machine
+of the table above (8 cores, AMD EPYC) and exited 0 after 2,616 s: 1.53 times fd45a4e's 1,715 s
+and 1.59 times a1930ca's 1,646 s, and over the 30 minutes of the architecture's fourth delivery
+step by 816 s. Its spec group took 2,030 s and its faults 487 s. The CPU, sampled as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at fd45a4e (s)
+     - CPU at bd07026 (s)
+   * - mission
+     - 3,298
+     - 4,489
+   * - pump (28 runs, 24 before)
+     - 1,812
+     - 4,407
+   * - startup
+     - 3,021
+     - 4,058
+   * - powerup
+     - 1,084
+     - 1,380
+   * - compression
+     - 557
+     - 737
+   * - fault comparator_swap
+     - 534
+     - 928
+   * - fault discharge_unarmed
+     -
+     - 404
+   * - pump_comparator's offset row
+     - 232
+     - 267
+   * - model
+     - 177
+     - 247
+   * - the rest
+     - 302
+     - 380
+   * - sum
+     - 11,017
+     - 17,297
+
+The run is now bound by its CPU (17,297 s over 8 cores is 2,162 s) and no longer by its longest
+runs. The compression bench, whose circuit did not change, took 32 % more, which is what the
+busier machine adds to every run. The pump bench's own growth is measured on an idle core at
+ss_3v0_m40_rhigh_chigh: 107 s a run with the path and the extracted comparator under
+trapezoidal integration, 150 s with Gear, against about 75 s before. The levers for the next
+step: the four VREF 0 V runs need only the 60 cycles after RUN (7 us of the 11), and Gear's
+cost on the other 24 pump runs, where the trapezoidal runs at the sign-off corners were correct.
 
 Two Icarus simulations in one ngspice run
 -----------------------------------------
