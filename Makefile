@@ -77,13 +77,15 @@ SWEEP_CORNERS :=
 sweep: venv layout
 	bash sweep/run.sh rf $(SWEEP_JOBS) $(SWEEP_CORNERS)
 
-# a record outside CI: the pump bench at the same corners and at both VREF values of its rows,
+# a record outside CI: the pump bench at the same corners and at the VREF values of its rows,
 # into doc/pump_sweep.rst (PUMP_SWEEP_CORNERS narrows it as SWEEP_CORNERS does)
 PUMP_SWEEP_JOBS := 6
 PUMP_SWEEP_CORNERS :=
+# VREF values, comma-separated; empty for every value that the rows hold the pump bench at
+PUMP_SWEEP_VREFS :=
 
 pump-sweep: venv layout
-	bash sweep/run.sh pump $(PUMP_SWEEP_JOBS) $(PUMP_SWEEP_CORNERS)
+	bash sweep/run.sh pump $(PUMP_SWEEP_JOBS) "$(PUMP_SWEEP_CORNERS)" $(PUMP_SWEEP_VREFS)
 
 # a record outside CI: each port side's shunt capacitance at the kept code against the loss
 # optimum of an .ac sweep, at the four sign-off corners

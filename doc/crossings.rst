@@ -7,7 +7,11 @@ specification's ranges the other way round (slow and cold at 3.6 V, fast and hot
 passives against transistors), and we run each block's shortest bench there once, outside CI, to
 see whether any block depends on the usual pairing. The figures below are from a run of
 ``make crossings`` on 2026-12-25, with the 640 um switch, the retimed output-switch enables and
-the discharge path. The drawn blocks (shunt_switch, trim_bank, charge_pump and pump_comparator)
+the discharge path, while the pump bench still integrated with the trapezoidal rule; it has
+integrated with Gear since, for a false solution that the pump sweep found at fs, 3.6 V and
+-40 C (design notes, False operating point in the comparator's divider). At ss_3v0_m40_rhigh_chigh
+the two differ by 0.02 points of ripple and 3 mV of VPUMP; the crossings were not run again with
+Gear. The drawn blocks (shunt_switch, trim_bank, charge_pump and pump_comparator)
 are simulated as extracted from their layouts, as in sign-off, and every other block from its
 schematic.
 

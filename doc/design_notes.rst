@@ -512,8 +512,13 @@ before), and 4.833 V on the step down (4.776 V before).
 **What it costs.** The path is open on most decisions in regulation, so the pump replaces its
 3.6 uA from VDD at twice the current, and the supply current at ss_cold rose from 24 to 41 uA
 on the pump bench (schematic comparator); the whole circuit drew 46.3 uA there, against the
-specification's 150 uA. A path opened only above a second threshold would not cost this, at the
-price of a second comparator.
+specification's 150 uA. In the fresh-clone run of bd07026 the whole circuit drew 50.0 uA at tt
+(31.2 uA at fd45a4e) and settled in 2.66 us at tt and 2.30 us at ff_hot (2.43 and 1.69 us before,
+3.22 us at the slowest corner against 5 us), so supply current and settling are worse than
+before the path, inside their limits; ripple is better at every corner (1.53 to 1.81 % against
+1.66 to 1.84 %), the power-up junctions are unchanged and the start-up junction moved from 0.52
+to 0.53 V at ss_cold and from 0.50 to 0.38 V at ff_hot. A path opened only above a second
+threshold would not cost the current, at the price of a second comparator.
 
 **A missing VREF.** With VREF at 0 V the comparator reads every decision high. Row
 ``missing_reference_hold`` holds VPUMP - VDD at -0.3 V or above for the 60 cycles after RUN
@@ -535,8 +540,15 @@ own boosted node that falls before the gate rises; it is not drawn yet.
 **The full sweep.** Before the path, ``make pump-sweep`` ran the pump bench at all 80 ends of the
 ranges with VREF at both ends. No run failed. The step up passed 5.25 V in all 80 runs at VREF
 1.224 V (up to 5.334 V at fs_3v0_m40_rhigh_chigh); every other judged figure held, the lowest
-VPUMP on a step down 4.806 V and the ripple at most 1.94 %. The sweep of the circuit with the
-path is in doc/pump_sweep.rst.
+VPUMP on a step down 4.806 V and the ripple at most 1.94 %. With the path, the retimed enables,
+the drawn comparator and Gear integration, ``make pump-sweep PUMP_SWEEP_JOBS=8
+PUMP_SWEEP_VREFS=1.176,1.224`` ran the 160 runs at both ends of VREF (doc/pump_sweep.rst, 3,131 s
+of wall time and 24,849 s of CPU): none failed and none missed a limit. The step reached 5.225 V
+at most (fs_3v0_m40_rhigh_chigh, VREF 1.224 V) and 4.815 V at least (sf_3v0_p85_rlow_chigh, VREF
+1.176 V), the regulated VPUMP stayed within 4.834 to 5.168 V and the ripple at most 1.84 %. The
+VREF 0 V runs of row missing_reference_hold were left out of this sweep for time; sign-off holds
+that row at the four corners. A first attempt with trapezoidal integration found the false
+solutions described under False operating point in the comparator's divider.
 
 **The drawn comparator.** The whole-circuit benches and the pump bench now simulate the extracted
 pump_comparator as well as the extracted charge_pump, shunt_switch and trim_bank. Its extracted

@@ -1,14 +1,15 @@
 Pump sweep
 ==========
 
-The pump bench runs the charge pump, its clock driver and the comparator with the whole
-circuit's load on VPUMP. It lets the loop regulate, steps VDD 0.3 V away from its level and back,
+The pump bench runs the charge pump, its clock driver, the comparator and the discharge path with
+the whole circuit's load on VPUMP. It lets the loop regulate, steps VDD 0.3 V away from its level and back,
 and reads the level, the ripple, the settling time, the supply current, the largest terminal pair,
 the forward bias of the well junctions and the transfer counts. Sign-off runs it at four corners,
-each with VREF at 1.176 and 1.224 V, the ends of the reference's range. The level depends on the
+each with VREF at 1.176 and 1.224 V, the ends of the reference's range, and at 0 V for row
+missing_reference_hold. The level depends on the
 comparator and the divider, and the ripple and the step response depend on how much charge one
 transfer moves, so the worst case need not sit at a sign-off corner. We therefore run the bench
-at every corner of the RF sweep, at both VREF values, outside CI, and record the figures here.
+at every corner of the RF sweep, outside CI, and record the figures here.
 
 Corners
 -------
@@ -16,9 +17,11 @@ Corners
 The corners are the 80 of ``sweep/sweep.toml``, every combination of the ends of the process,
 supply, temperature, resistor and capacitor ranges, named as in the RF sweep (section Corners).
 For example, ss_3v0_m40_rhigh_chigh is ss at 3.0 V and -40 C with high resistors and high
-capacitors, which is sign-off's ss_cold. Each corner runs twice, once at each VREF value, so the
-whole sweep is 160 runs. The VREF values are read from the ``at`` key of the specification's rows
-on the pump bench, so the sweep follows those rows if they change.
+capacitors, which is sign-off's ss_cold. Each corner runs once at each VREF value. The VREF
+values are read from the ``at`` key of the specification's rows on the pump bench (0, 1.176 and
+1.224 V, 240 runs), so the sweep follows those rows if they change; ``PUMP_SWEEP_VREFS`` narrows
+them, and the results then name the values left out. Each limit is held only at the VREF values
+of its rows.
 
 Running the sweep
 -----------------
@@ -28,14 +31,15 @@ that ``sweep/sweep.toml`` is what its generator writes and then makes one call f
 corners::
 
    signoff sim sweep/sweep.toml pump --corner CORNER,CORNER,... --samples 0 -j 6 \
-       --out build/pump_sweep/pump --at vref=1.176,1.224
+       --out build/pump_sweep/pump --at vref=0,1.176,1.224
 
-The charge pump is simulated from its extraction and every other block from its schematic, as in
-sign-off. Each run is one ngspice process on one thread, and ``-j`` comes from
+The charge pump and the comparator are simulated from their extractions and every other block
+from its schematic, as in sign-off. Each run is one ngspice process on one thread, and ``-j`` comes from
 ``PUMP_SWEEP_JOBS`` (6 unless set). ``PUMP_SWEEP_CORNERS`` narrows the run to a few corners for a
-trial, with commas between them::
+trial, with commas between them, and ``PUMP_SWEEP_VREFS`` the VREF values::
 
    make pump-sweep PUMP_SWEEP_JOBS=2 PUMP_SWEEP_CORNERS=tt_3v0_m40_rlow_clow,ss_3v0_m40_rhigh_chigh
+   make pump-sweep PUMP_SWEEP_JOBS=8 PUMP_SWEEP_VREFS=1.176,1.224
 
 The console goes to ``build/pump_sweep/console.log`` and each run's log to
 ``build/pump_sweep/pump/spec/pump/CORNER_vref_VREF/run.log``. ``sweep/pump_table.py`` then reads
@@ -44,8 +48,9 @@ the last column, and so does a run whose log lacks a figure or whose charge pump
 simulated from its extraction. The target exits non-zero if signoff or any run failed. A figure
 that misses its limit is marked in the tables and does not fail the target.
 
-One run takes about 95 s of CPU, nearly all of it in ngspice, so the whole sweep is a little
-over 4 hours of CPU and about 45 minutes of wall time with six jobs.
+One run takes 110 to 230 s of CPU with the discharge path, the extracted comparator and Gear
+integration, nearly all of it in ngspice (the runs at VREF 0 V the shortest), so the 240 runs are
+about 12 hours of CPU and about 1.5 hours of wall time with eight jobs.
 
 Limits
 ------
@@ -67,12 +72,16 @@ The figures are held to the limits of the specification's rows on the pump bench
    * - ``ripple_pct``
      - at most 2 %
      - regulation_stability_mismatch
+   * - ``vpump_over_vdd_v``, at VREF 0 V only
+     - at least -0.3 V
+     - missing_reference_hold
 
 The ripple row of the whole circuit, regulation_stability, is taken on the start-up bench, and
 the pump bench's ripple is held to the same 2 %. The other figures are recorded without a limit.
 ``vmax_v`` and ``well_forward_v`` are judged by sign-off on the whole circuit's benches, and
 ``transfers_per_low`` should be close to 1, with ``decisions_without_one_transfer`` and
-``transfers_not_asked`` at 0. The last column of the regulation table names every figure of the
+``transfers_not_asked`` at 0. A run without a low decision (VREF at 0 V) makes no transfer and
+prints no ``transfers_per_low`` or dead time; the tables say "no transfer" there. The last column of the regulation table names every figure of the
 line that misses its limit, for example "missed: ripple_pct over 2".
 
 .. The results below are written by sweep/pump_table.py from build/pump_sweep, not by hand.
@@ -80,361 +89,364 @@ line that misses its limit, for example "missed: ripple_pct over 2".
 Results
 -------
 
-The figures below come from ``make pump-sweep PUMP_SWEEP_JOBS=5`` on 2026-12-25, which ran ``signoff sim sweep/sweep.toml pump --corner EVERY --samples 0 -j 5 --out build/pump_sweep/pump --at vref=1.176,1.224`` once and then ``sweep/pump_table.py``. The run covered all 80 corners of ``sweep/sweep.toml`` (EVERY in the command stands for their names in order, with commas between them). Each corner ran at VREF 1.176 and 1.224 V. It took 3977 s of wall time and 14078 s of CPU on AMD EPYC, 8 logical CPUs, and signoff exited with status 1. Of its 160 runs, 0 failed and 80 missed a limit.
+The figures below come from ``make pump-sweep PUMP_SWEEP_JOBS=8 PUMP_SWEEP_VREFS=1.176,1.224`` on 2026-12-25, which ran ``signoff sim sweep/sweep.toml pump --corner EVERY --samples 0 -j 8 --out build/pump_sweep/pump --at vref=1.176,1.224`` once and then ``sweep/pump_table.py``. The run covered all 80 corners of ``sweep/sweep.toml`` (EVERY in the command stands for their names in order, with commas between them). Each corner ran at VREF 1.176 and 1.224 V. It took 3131 s of wall time and 24849 s of CPU on AMD EPYC, 8 logical CPUs, and signoff exited with status 0. Of its 160 runs, 0 failed and 0 missed a limit.
+
+The rows also hold the pump bench at VREF 0.0 V, which this run left out.
 
 .. csv-table:: Worst figure of each judged column and range of the others, over the runs that ran
    :header: "Figure", "Limit", "Worst or range", "Corner and VREF"
    :widths: 24 22 16 38
 
-   vpump_v,not judged,4.881 to 5.147,
-   vpump_low_v,at least 4.8 V,4.828,sf_3v0_p85_rlow_clow at 1.176 V
-   vpump_high_v,at most 5.25 V,5.173,tt_3v6_m40_rhigh_chigh at 1.224 V
-   ripple_pct,at most 2 %,1.939,tt_3v0_m40_rhigh_chigh at 1.176 V
-   step_low_v,at least 4.8 V,4.806,ss_3v0_p85_rlow_chigh at 1.176 V
-   step_high_v,at most 5.25 V,5.334,fs_3v0_m40_rhigh_chigh at 1.224 V
-   settle_us,not judged,1.129 to 3.628,
-   idd_ua,not judged,23.3 to 37.65,
-   vpump_over_vdd_v,not judged,-0.01338 to -0.008069,
-   vmax_v,not judged,5.068 to 5.412,
-   well_forward_v,not judged,0.1735 to 0.2559,
-   well_forward_ramp_v,not judged,0.1386 to 0.229,
-   low_decisions,not judged,26 to 85,
-   transfers,not judged,26 to 85,
+   vpump_v,not judged,4.869 to 5.139,
+   vpump_low_v,at least 4.8 V at VREF 1.176 and 1.224 V,4.834,sf_3v0_p85_rlow_clow at 1.176 V
+   vpump_high_v,at most 5.25 V at VREF 1.176 and 1.224 V,5.168,fs_3v6_m40_rhigh_chigh at 1.224 V
+   ripple_pct,at most 2 % at VREF 1.176 and 1.224 V,1.836,fs_3v6_m40_rhigh_chigh at 1.176 V
+   step_low_v,at least 4.8 V at VREF 1.176 and 1.224 V,4.815,sf_3v0_p85_rlow_chigh at 1.176 V
+   step_high_v,at most 5.25 V at VREF 1.176 and 1.224 V,5.225,fs_3v0_m40_rhigh_chigh at 1.224 V
+   settle_us,not judged,1.703 to 3.58,
+   idd_ua,not judged,41.31 to 57.5,
+   vpump_over_vdd_v,at least -0.3 V at VREF 0.0 V,not measured,
+   vmax_v,not judged,5.175 to 5.437,
+   well_forward_v,not judged,0.2203 to 0.3651,
+   well_forward_ramp_v,not judged,0.1416 to 0.2335,
+   low_decisions,not judged,37 to 101,
+   transfers,not judged,37 to 101,
    decisions_without_one_transfer,not judged,0 to 0,
-   transfers_not_asked,not judged,-7.105e-15 to 1.421e-14,
+   transfers_not_asked,not judged,-1.421e-14 to 1.421e-14,
    transfers_per_low,not judged,1 to 1,
-   dead_time_min_ns,not judged,2.829 to 6.664,
-   dead_time_mean_ns,not judged,2.949 to 6.982,
+   dead_time_min_ns,not judged,1.886 to 4.487,
+   dead_time_mean_ns,not judged,2.159 to 5.3,
 
 .. csv-table:: Regulation at every corner and VREF
    :header: "Corner", "VREF", "vpump_v", "vpump_low_v", "vpump_high_v", "ripple_pct", "step_low_v", "step_high_v", "settle_us", "idd_ua", "Against the limits"
    :widths: 18 5 7 7 7 7 7 7 7 7 21
 
-   limit,,not judged,at least 4.8 V,at most 5.25 V,at most 2 %,at least 4.8 V,at most 5.25 V,not judged,not judged,
-   tt_3v0_m40_rlow_clow,1.176,4.89661,4.84336,4.90873,1.33504,4.82344,5.07342,2.87804,25.8192,met
-   tt_3v0_m40_rlow_clow,1.224,5.0934,5.03715,5.10757,1.38262,5.01617,5.26811,3.47812,27.5556,missed: step_high_v over 5.25
-   tt_3v0_m40_rlow_chigh,1.176,4.90397,4.84388,4.91826,1.51687,4.8171,5.09941,2.67899,27.0731,met
-   tt_3v0_m40_rlow_chigh,1.224,5.10396,5.03947,5.11983,1.57442,5.00862,5.30421,3.22866,29.1132,missed: step_high_v over 5.25
-   tt_3v0_m40_rhigh_clow,1.176,4.90617,4.84726,4.92535,1.5917,4.82116,5.11055,2.82797,25.4694,met
-   tt_3v0_m40_rhigh_clow,1.224,5.10585,5.04641,5.1254,1.54698,5.01713,5.29439,3.42788,25.7035,missed: step_high_v over 5.25
-   tt_3v0_m40_rhigh_chigh,1.176,4.92506,4.85475,4.95026,1.93924,4.81958,5.14046,2.67912,24.6279,met
-   tt_3v0_m40_rhigh_chigh,1.224,5.12587,5.05713,5.1494,1.8001,5.01527,5.33089,3.22876,24.8262,missed: step_high_v over 5.25
-   tt_3v0_p85_rlow_clow,1.176,4.88492,4.8312,4.89949,1.39791,4.81591,5.07708,2.72927,29.8426,met
-   tt_3v0_p85_rlow_clow,1.224,5.08243,5.02548,5.09565,1.38074,5.0057,5.2686,3.32968,31.7904,missed: step_high_v over 5.25
-   tt_3v0_p85_rlow_chigh,1.176,4.89482,4.83441,4.9139,1.62406,4.80801,5.09951,2.53144,31.481,met
-   tt_3v0_p85_rlow_chigh,1.224,5.09274,5.03175,5.10906,1.51798,5.00244,5.28712,3.08131,31.7563,missed: step_high_v over 5.25
-   tt_3v0_p85_rhigh_clow,1.176,4.89522,4.83892,4.91227,1.49838,4.81576,5.09437,2.68041,26.1982,met
-   tt_3v0_p85_rhigh_clow,1.224,5.09413,5.03796,5.11206,1.4547,5.00505,5.27982,3.28043,26.4377,missed: step_high_v over 5.25
-   tt_3v0_p85_rhigh_chigh,1.176,4.91202,4.85376,4.92923,1.53633,4.81072,5.11969,2.53162,27.165,met
-   tt_3v0_p85_rhigh_chigh,1.224,5.11258,5.05417,5.13165,1.51553,5.00627,5.31358,3.08147,27.3835,missed: step_high_v over 5.25
-   tt_3v6_m40_rlow_clow,1.176,4.91228,4.85323,4.9353,1.67063,4.83361,5.09102,1.27733,28.6061,met
-   tt_3v6_m40_rlow_clow,1.224,5.10565,5.04798,5.12817,1.57057,5.03001,5.26871,1.47782,31.0561,missed: step_high_v over 5.25
-   tt_3v6_m40_rlow_chigh,1.176,4.91241,4.85958,4.94249,1.68783,4.83623,5.09704,2.22045,31.9408,met
-   tt_3v6_m40_rlow_chigh,1.224,5.11183,5.05164,5.1325,1.58192,5.02632,5.29658,1.7296,32.1451,missed: step_high_v over 5.25
-   tt_3v6_m40_rhigh_clow,1.176,4.91611,4.85609,4.94561,1.82096,4.84148,5.08821,1.68459,30.7084,met
-   tt_3v6_m40_rhigh_clow,1.224,5.10917,5.05887,5.13635,1.51647,5.03507,5.30706,2.06478,28.6229,missed: step_high_v over 5.25
-   tt_3v6_m40_rhigh_chigh,1.176,4.93056,4.90534,4.9559,1.02552,4.84278,5.1061,2.35139,28.9557,met
-   tt_3v6_m40_rhigh_chigh,1.224,5.14661,5.12035,5.17306,1.02404,5.04026,5.31304,2.35134,28.9172,missed: step_high_v over 5.25
-   tt_3v6_p85_rlow_clow,1.176,4.89669,4.84594,4.92382,1.59041,4.82699,5.0706,1.17971,33.6223,met
-   tt_3v6_p85_rlow_clow,1.224,5.09278,5.03683,5.11551,1.54497,5.0225,5.27871,1.38028,33.8622,missed: step_high_v over 5.25
-   tt_3v6_p85_rlow_chigh,1.176,4.90754,4.84876,4.93082,1.67226,4.82537,5.10649,1.54888,34.6949,met
-   tt_3v6_p85_rlow_chigh,1.224,5.10216,5.04045,5.12911,1.73764,5.01926,5.30225,2.13355,37.6542,missed: step_high_v over 5.25
-   tt_3v6_p85_rhigh_clow,1.176,4.90459,4.85047,4.92769,1.57446,4.83048,5.09748,2.3704,31.3154,met
-   tt_3v6_p85_rhigh_clow,1.224,5.10493,5.04596,5.12473,1.5432,5.02753,5.28826,1.3801,31.3062,missed: step_high_v over 5.25
-   tt_3v6_p85_rhigh_chigh,1.176,4.94103,4.91573,4.96646,1.02689,4.83458,5.11195,2.35274,31.4362,met
-   tt_3v6_p85_rhigh_chigh,1.224,5.11456,5.08842,5.1409,1.02608,5.03023,5.3214,2.35286,32.0209,missed: step_high_v over 5.25
-   ss_3v0_m40_rlow_clow,1.176,4.89783,4.84262,4.91112,1.39866,4.82329,5.09327,2.92898,26.855,met
-   ss_3v0_m40_rlow_clow,1.224,5.09523,5.03861,5.10943,1.3899,5.01715,5.27017,3.52906,26.8298,missed: step_high_v over 5.25
-   ss_3v0_m40_rlow_chigh,1.176,4.90599,4.84635,4.92114,1.5244,4.81979,5.09992,2.7299,26.3177,met
-   ss_3v0_m40_rlow_chigh,1.224,5.10485,5.03856,5.12198,1.63404,5.0094,5.30639,3.27981,28.4127,missed: step_high_v over 5.25
-   ss_3v0_m40_rhigh_clow,1.176,4.90953,4.85012,4.92859,1.59832,4.82488,5.11014,2.87996,23.3015,met
-   ss_3v0_m40_rhigh_clow,1.224,5.10809,5.047,5.12856,1.59649,5.01746,5.29591,3.47947,23.4577,missed: step_high_v over 5.25
-   ss_3v0_m40_rhigh_chigh,1.176,4.92718,4.85958,4.95096,1.85458,4.81974,5.14119,2.73027,24.0283,met
-   ss_3v0_m40_rhigh_chigh,1.224,5.12776,5.05799,5.15132,1.82026,5.01462,5.33289,3.28042,24.2232,missed: step_high_v over 5.25
-   ss_3v0_p85_rlow_clow,1.176,4.88627,4.83251,4.90013,1.38382,4.81316,5.06339,2.73211,27.4383,met
-   ss_3v0_p85_rlow_clow,1.224,5.08275,5.0246,5.09816,1.44723,5.00647,5.26011,3.3808,29.3611,missed: step_high_v over 5.25
-   ss_3v0_p85_rlow_chigh,1.176,4.89381,4.83291,4.91114,1.59869,4.80583,5.10588,2.58279,30.5924,met
-   ss_3v0_p85_rlow_chigh,1.224,5.09335,5.02992,5.10767,1.52652,5.00121,5.29282,3.13208,30.8209,missed: step_high_v over 5.25
-   ss_3v0_p85_rhigh_clow,1.176,4.89697,4.83751,4.91603,1.6033,4.81483,5.10021,2.73134,27.1196,met
-   ss_3v0_p85_rhigh_clow,1.224,5.09471,5.0343,5.11094,1.50426,5.00506,5.28774,3.33094,27.3995,missed: step_high_v over 5.25
-   ss_3v0_p85_rhigh_chigh,1.176,4.91335,4.8489,4.93494,1.75113,4.81515,5.12556,2.58301,26.281,met
-   ss_3v0_p85_rhigh_chigh,1.224,5.1152,5.04859,5.13769,1.74184,5.0022,5.31954,3.13247,26.5354,missed: step_high_v over 5.25
-   ss_3v6_m40_rlow_clow,1.176,4.91228,4.85401,4.93723,1.69412,4.84119,5.10101,1.62143,30.0695,met
-   ss_3v6_m40_rlow_clow,1.224,5.10603,5.04822,5.1286,1.57419,5.02724,5.27789,1.5277,30.2826,missed: step_high_v over 5.25
-   ss_3v6_m40_rlow_chigh,1.176,4.91602,4.8585,4.94092,1.67665,4.83609,5.11121,1.44799,30.9787,met
-   ss_3v6_m40_rlow_chigh,1.224,5.116,5.0512,5.14087,1.75287,5.02806,5.30709,1.93948,33.5731,missed: step_high_v over 5.25
-   ss_3v6_m40_rhigh_clow,1.176,4.91683,4.86489,4.94393,1.60752,4.84352,5.0978,1.97166,27.762,met
-   ss_3v6_m40_rhigh_clow,1.224,5.11199,5.05725,5.13525,1.52573,5.03299,5.28625,2.26664,27.7598,missed: step_high_v over 5.25
-   ss_3v6_m40_rhigh_chigh,1.176,4.94572,4.9205,4.97114,1.0239,4.84023,5.1178,2.35099,28.0079,met
-   ss_3v6_m40_rhigh_chigh,1.224,5.12168,5.05902,5.14596,1.69762,5.03423,5.32657,2.29302,30.9534,missed: step_high_v over 5.25
-   ss_3v6_p85_rlow_clow,1.176,4.9049,4.84652,4.92803,1.66173,4.82691,5.08536,1.22985,30.2952,met
-   ss_3v6_p85_rlow_clow,1.224,5.09591,5.03939,5.11817,1.54613,5.02366,5.26413,1.43014,32.5197,missed: step_high_v over 5.25
-   ss_3v6_p85_rlow_chigh,1.176,4.9049,4.84651,4.93603,1.8251,4.82499,5.08667,2.09801,36.2184,met
-   ss_3v6_p85_rlow_chigh,1.224,5.10285,5.04366,5.12499,1.59383,5.02255,5.28794,1.66194,33.6713,missed: step_high_v over 5.25
-   ss_3v6_p85_rhigh_clow,1.176,4.90796,4.84978,4.93743,1.78572,4.83253,5.08106,1.68887,32.2702,met
-   ss_3v6_p85_rhigh_clow,1.224,5.10016,5.0495,5.12659,1.51158,5.02747,5.30189,2.09529,30.208,missed: step_high_v over 5.25
-   ss_3v6_p85_rhigh_chigh,1.176,4.91713,4.89198,4.94246,1.02659,4.83176,5.13199,2.35286,30.6903,met
-   ss_3v6_p85_rhigh_chigh,1.224,5.1347,5.10846,5.16113,1.02584,5.02937,5.30342,2.35286,30.4092,missed: step_high_v over 5.25
-   ff_3v0_m40_rlow_clow,1.176,4.89288,4.83987,4.9057,1.34536,4.81966,5.07168,2.77796,26.5401,met
-   ff_3v0_m40_rlow_clow,1.224,5.09208,5.0349,5.10537,1.38404,5.01425,5.27937,3.42695,29.8201,missed: step_high_v over 5.25
-   ff_3v0_m40_rlow_chigh,1.176,4.90246,4.84352,4.91766,1.51238,4.81731,5.09627,2.62747,27.8274,met
-   ff_3v0_m40_rlow_chigh,1.224,5.10289,5.03984,5.11694,1.51094,5.0092,5.30071,3.17788,29.8482,missed: step_high_v over 5.25
-   ff_3v0_m40_rhigh_clow,1.176,4.90353,4.84616,4.91994,1.50453,4.8251,5.10903,2.77728,26.2314,met
-   ff_3v0_m40_rhigh_clow,1.224,5.10373,5.04409,5.12418,1.56932,5.01698,5.29137,3.37725,24.7808,missed: step_high_v over 5.25
-   ff_3v0_m40_rhigh_chigh,1.176,4.92255,4.85401,4.9477,1.9032,4.81898,5.13803,2.62803,25.4805,met
-   ff_3v0_m40_rhigh_chigh,1.224,5.12356,5.05619,5.14595,1.752,5.01703,5.32747,3.178,25.6307,missed: step_high_v over 5.25
-   ff_3v0_p85_rlow_clow,1.176,4.88475,4.83179,4.89763,1.34773,4.81202,5.06917,2.67907,30.7928,met
-   ff_3v0_p85_rlow_clow,1.224,5.08064,5.02435,5.09428,1.37648,5.00559,5.26078,3.27926,32.7404,missed: step_high_v over 5.25
-   ff_3v0_p85_rlow_chigh,1.176,4.89405,4.83729,4.90739,1.43233,4.8082,5.09046,2.48127,30.5086,met
-   ff_3v0_p85_rlow_chigh,1.224,5.09228,5.02912,5.11024,1.59297,5.00141,5.29552,3.0303,32.6416,missed: step_high_v over 5.25
-   ff_3v0_p85_rhigh_clow,1.176,4.89331,4.83851,4.9058,1.37515,4.81252,5.08764,2.62945,27.1421,met
-   ff_3v0_p85_rhigh_clow,1.224,5.0924,5.0323,5.10596,1.4466,5.00688,5.28849,3.22923,29.1847,missed: step_high_v over 5.25
-   ff_3v0_p85_rhigh_chigh,1.176,4.91017,4.86007,4.92483,1.31879,4.81198,5.11186,2.48123,28.1225,met
-   ff_3v0_p85_rhigh_chigh,1.224,5.1115,5.04535,5.12589,1.57565,5.00796,5.32341,3.03066,30.4587,missed: step_high_v over 5.25
-   ff_3v6_m40_rlow_clow,1.176,4.90672,4.85513,4.93332,1.59348,4.83527,5.07956,1.2268,29.4057,met
-   ff_3v6_m40_rlow_clow,1.224,5.10111,5.0443,5.12433,1.5688,5.02756,5.28649,1.42729,31.7857,missed: step_high_v over 5.25
-   ff_3v6_m40_rlow_chigh,1.176,4.9163,4.85443,4.93955,1.73132,4.83095,5.11886,1.73578,32.7117,met
-   ff_3v6_m40_rlow_chigh,1.224,5.10821,5.05488,5.13621,1.59219,5.02693,5.28439,1.37723,32.9718,missed: step_high_v over 5.25
-   ff_3v6_m40_rhigh_clow,1.176,4.9162,4.85901,4.93776,1.60192,4.83916,5.10936,1.22668,29.1619,met
-   ff_3v6_m40_rhigh_clow,1.224,5.11498,5.05405,5.13622,1.60641,5.03059,5.29638,1.42714,29.0353,missed: step_high_v over 5.25
-   ff_3v6_m40_rhigh_chigh,1.176,4.92155,4.86508,4.94749,1.67426,4.84282,5.12868,2.07069,32.5458,met
-   ff_3v6_m40_rhigh_chigh,1.224,5.13015,5.10395,5.15653,1.0249,5.03414,5.30092,2.35153,30.1513,missed: step_high_v over 5.25
-   ff_3v6_p85_rlow_clow,1.176,4.89894,4.84248,4.92327,1.64908,4.82911,5.08578,1.55492,34.8045,met
-   ff_3v6_p85_rlow_clow,1.224,5.09337,5.03652,5.11722,1.58436,5.02156,5.26362,1.37828,34.5848,missed: step_high_v over 5.25
-   ff_3v6_p85_rlow_chigh,1.176,4.90252,4.85148,4.93361,1.67515,4.82423,5.0853,2.1462,35.9628,met
-   ff_3v6_p85_rlow_chigh,1.224,5.10184,5.04314,5.12406,1.58608,5.02189,5.28583,1.66287,35.7428,missed: step_high_v over 5.25
-   ff_3v6_p85_rhigh_clow,1.176,4.90363,4.85446,4.93199,1.58111,4.83252,5.08138,1.85551,32.2413,met
-   ff_3v6_p85_rhigh_clow,1.224,5.09843,5.04754,5.12356,1.49097,5.02097,5.30072,2.16653,32.1797,missed: step_high_v over 5.25
-   ff_3v6_p85_rhigh_chigh,1.176,4.9167,4.89154,4.94202,1.02665,4.8314,5.13056,2.35354,32.8844,met
-   ff_3v6_p85_rhigh_chigh,1.224,5.13321,5.10689,5.15963,1.02754,5.02821,5.30116,2.35377,32.3077,missed: step_high_v over 5.25
-   sf_3v0_m40_rlow_clow,1.176,4.88966,4.83798,4.90371,1.34416,4.81907,5.0663,2.7283,25.8363,met
-   sf_3v0_m40_rlow_clow,1.224,5.08765,5.03194,5.10058,1.34919,5.01132,5.27572,3.37755,29.0204,missed: step_high_v over 5.25
-   sf_3v0_m40_rlow_chigh,1.176,4.90056,4.83988,4.91879,1.6102,4.81519,5.11033,2.57871,28.9958,met
-   sf_3v0_m40_rlow_chigh,1.224,5.10014,5.03798,5.11712,1.55177,5.00835,5.29455,3.12837,29.1801,missed: step_high_v over 5.25
-   sf_3v0_m40_rhigh_clow,1.176,4.90123,4.84416,4.91977,1.54274,4.81976,5.10308,2.72765,25.5326,met
-   sf_3v0_m40_rhigh_clow,1.224,5.10028,5.04532,5.11943,1.45302,5.01347,5.2872,3.32759,24.1471,missed: step_high_v over 5.25
-   sf_3v0_m40_rhigh_chigh,1.176,4.91967,4.85635,4.94048,1.71017,4.82033,5.1307,2.57915,24.683,met
-   sf_3v0_m40_rhigh_chigh,1.224,5.12017,5.05795,5.14033,1.60894,5.01072,5.32206,3.12875,24.9261,missed: step_high_v over 5.25
-   sf_3v0_p85_rlow_clow,1.176,4.88055,4.82815,4.89319,1.33258,4.80724,5.06024,2.62992,28.3085,met
-   sf_3v0_p85_rlow_clow,1.224,5.07786,5.02225,5.09194,1.37252,5.00253,5.25343,3.22992,30.2178,missed: step_high_v over 5.25
-   sf_3v0_p85_rlow_chigh,1.176,4.88884,4.82924,4.90614,1.57295,4.80671,5.10078,2.43242,31.7324,met
-   sf_3v0_p85_rlow_chigh,1.224,5.08945,5.02828,5.10338,1.47553,4.99773,5.28595,2.98229,31.8001,missed: step_high_v over 5.25
-   sf_3v0_p85_rhigh_clow,1.176,4.88897,4.83604,4.9053,1.41661,4.81082,5.07752,2.58102,26.4242,met
-   sf_3v0_p85_rhigh_clow,1.224,5.08886,5.03087,5.10473,1.45124,5.00076,5.28103,3.18053,28.2356,missed: step_high_v over 5.25
-   sf_3v0_p85_rhigh_chigh,1.176,4.90942,4.84678,4.93028,1.70078,4.81161,5.12081,2.48107,27.2361,met
-   sf_3v0_p85_rhigh_chigh,1.224,5.10989,5.04484,5.13234,1.71227,5.00413,5.31419,3.03055,27.4728,missed: step_high_v over 5.25
-   sf_3v6_m40_rlow_clow,1.176,4.9063,4.8484,4.93235,1.71096,4.83378,5.09313,1.58949,30.7873,met
-   sf_3v6_m40_rlow_clow,1.224,5.09902,5.04101,5.12292,1.60635,5.02048,5.27013,1.42667,30.8219,missed: step_high_v over 5.25
-   sf_3v6_m40_rlow_chigh,1.176,4.91074,4.85837,4.94031,1.66873,4.82929,5.09586,2.25771,31.6675,met
-   sf_3v6_m40_rlow_chigh,1.224,5.10867,5.04651,5.12821,1.59937,5.02531,5.2957,1.7873,31.9962,missed: step_high_v over 5.25
-   sf_3v6_m40_rhigh_clow,1.176,4.90983,4.85931,4.93741,1.59056,4.83555,5.0892,1.93525,28.2855,met
-   sf_3v6_m40_rhigh_clow,1.224,5.10574,5.05369,5.13028,1.50023,5.02604,5.30773,2.19678,28.2976,missed: step_high_v over 5.25
-   sf_3v6_m40_rhigh_chigh,1.176,4.93023,4.90511,4.95559,1.02379,4.8424,5.10502,2.35107,28.6746,met
-   sf_3v6_m40_rhigh_chigh,1.224,5.14599,5.11974,5.17245,1.02438,5.0332,5.31155,2.35162,28.8495,missed: step_high_v over 5.25
-   sf_3v6_p85_rlow_clow,1.176,4.89184,4.84056,4.91841,1.59142,4.82533,5.06375,1.12926,33.4903,met
-   sf_3v6_p85_rlow_clow,1.224,5.08925,5.03433,5.11116,1.50964,5.01661,5.27217,1.33002,33.6859,missed: step_high_v over 5.25
-   sf_3v6_p85_rlow_chigh,1.176,4.90132,4.84434,4.92625,1.67108,4.82258,5.09726,1.44079,34.8696,met
-   sf_3v6_p85_rlow_chigh,1.224,5.10185,5.0363,5.12768,1.79114,5.01542,5.29396,1.91737,34.9247,missed: step_high_v over 5.25
-   sf_3v6_p85_rhigh_clow,1.176,4.90105,4.84808,4.92538,1.57715,4.82847,5.09063,2.25299,31.0082,met
-   sf_3v6_p85_rhigh_clow,1.224,5.09839,5.0397,5.11672,1.5107,5.02032,5.28169,1.32976,31.1413,missed: step_high_v over 5.25
-   sf_3v6_p85_rhigh_chigh,1.176,4.92986,4.90463,4.95528,1.02748,4.82946,5.10257,2.35538,31.3891,met
-   sf_3v6_p85_rhigh_chigh,1.224,5.10898,5.04804,5.13021,1.60842,5.02583,5.31278,2.21089,34.7274,missed: step_high_v over 5.25
-   fs_3v0_m40_rlow_clow,1.176,4.90338,4.84738,4.91843,1.44908,4.82934,5.09165,2.97908,27.37,met
-   fs_3v0_m40_rlow_clow,1.224,5.09965,5.04085,5.11343,1.42309,5.01999,5.28429,3.62804,29.1502,missed: step_high_v over 5.25
-   fs_3v0_m40_rlow_chigh,1.176,4.91024,4.85197,4.92859,1.5603,4.82126,5.10037,2.77989,26.8486,met
-   fs_3v0_m40_rlow_chigh,1.224,5.10941,5.04347,5.12344,1.56512,5.01521,5.30718,3.32953,28.9677,missed: step_high_v over 5.25
-   fs_3v0_m40_rhigh_clow,1.176,4.91523,4.8586,4.92792,1.41015,4.8284,5.10899,2.97845,23.8243,met
-   fs_3v0_m40_rhigh_clow,1.224,5.11201,5.04793,5.12813,1.56872,5.02313,5.30978,3.57834,25.6577,missed: step_high_v over 5.25
-   fs_3v0_m40_rhigh_chigh,1.176,4.92955,4.86339,4.95187,1.79477,4.82527,5.14181,2.78004,24.5905,met
-   fs_3v0_m40_rhigh_chigh,1.224,5.13045,5.06449,5.15241,1.71361,5.01705,5.33361,3.32954,24.7931,missed: step_high_v over 5.25
-   fs_3v0_p85_rlow_clow,1.176,4.89042,4.83728,4.90231,1.32967,4.81739,5.06772,2.78156,28.1062,met
-   fs_3v0_p85_rlow_clow,1.224,5.08786,5.03108,5.10196,1.39318,5.01042,5.26313,3.43021,30.046,missed: step_high_v over 5.25
-   fs_3v0_p85_rlow_chigh,1.176,4.89775,4.84099,4.91361,1.48255,4.81256,5.09057,2.63161,29.3625,met
-   fs_3v0_p85_rlow_chigh,1.224,5.09784,5.0332,5.11323,1.56985,5.00351,5.29814,3.18152,31.5877,missed: step_high_v over 5.25
-   fs_3v0_p85_rhigh_clow,1.176,4.90142,4.84248,4.92117,1.60556,4.81986,5.10488,2.78079,27.96,met
-   fs_3v0_p85_rhigh_clow,1.224,5.10073,5.0411,5.12001,1.54697,5.00852,5.28986,3.38046,28.0939,missed: step_high_v over 5.25
-   fs_3v0_p85_rhigh_chigh,1.176,4.91846,4.85281,4.94153,1.80382,4.81641,5.132,2.63171,26.9401,met
-   fs_3v0_p85_rhigh_chigh,1.224,5.1195,5.05236,5.14251,1.76089,5.00774,5.32436,3.18165,27.2139,missed: step_high_v over 5.25
-   fs_3v6_m40_rlow_clow,1.176,4.91322,4.85941,4.9396,1.63203,4.84318,5.0817,1.32786,31.0329,met
-   fs_3v6_m40_rlow_clow,1.224,5.10776,5.05011,5.13057,1.57528,5.03629,5.2894,1.57728,31.1403,missed: step_high_v over 5.25
-   fs_3v6_m40_rlow_chigh,1.176,4.9214,4.85694,4.94822,1.85476,4.83699,5.12633,1.81581,31.956,met
-   fs_3v6_m40_rlow_chigh,1.224,5.11282,5.05711,5.13918,1.60521,5.03181,5.29124,1.47827,32.0381,missed: step_high_v over 5.25
-   fs_3v6_m40_rhigh_clow,1.176,4.92233,4.86617,4.94445,1.59037,4.84646,5.11421,1.32757,28.5328,met
-   fs_3v6_m40_rhigh_clow,1.224,5.11947,5.05904,5.13786,1.53967,5.03859,5.29973,1.57714,28.6919,missed: step_high_v over 5.25
-   fs_3v6_m40_rhigh_chigh,1.176,4.9271,4.86965,4.95295,1.69074,4.84661,5.13749,2.18145,31.7966,met
-   fs_3v6_m40_rhigh_chigh,1.224,5.13832,5.11202,5.16473,1.02595,5.04032,5.30808,2.35124,28.7083,missed: step_high_v over 5.25
-   fs_3v6_p85_rlow_clow,1.176,4.90311,4.84898,4.93034,1.65929,4.83356,5.07064,1.23033,33.7101,met
-   fs_3v6_p85_rlow_clow,1.224,5.09835,5.04223,5.12104,1.54573,5.02547,5.27971,1.4789,33.7533,missed: step_high_v over 5.25
-   fs_3v6_p85_rlow_chigh,1.176,4.90971,4.8511,4.93295,1.66705,4.8344,5.10922,1.55166,34.856,met
-   fs_3v6_p85_rlow_chigh,1.224,5.10644,5.04474,5.13188,1.70631,5.02657,5.30546,2.10382,37.5223,missed: step_high_v over 5.25
-   fs_3v6_p85_rhigh_clow,1.176,4.91068,4.85813,4.93536,1.57283,4.83605,5.09849,2.2126,31.158,met
-   fs_3v6_p85_rhigh_clow,1.224,5.10802,5.04943,5.12633,1.50541,5.03193,5.2897,1.4304,31.2154,missed: step_high_v over 5.25
-   fs_3v6_p85_rhigh_chigh,1.176,4.94382,4.91858,4.96927,1.02528,4.83759,5.11481,2.35262,31.4118,met
-   fs_3v6_p85_rhigh_chigh,1.224,5.11763,5.09143,5.14397,1.02658,5.03303,5.32444,2.35266,31.7481,missed: step_high_v over 5.25
+   limit,,not judged,at least 4.8 V at VREF 1.176 and 1.224 V,at most 5.25 V at VREF 1.176 and 1.224 V,at most 2 % at VREF 1.176 and 1.224 V,at least 4.8 V at VREF 1.176 and 1.224 V,at most 5.25 V at VREF 1.176 and 1.224 V,not judged,not judged,
+   tt_3v0_m40_rlow_clow,1.176,4.8951,4.8557,4.91479,1.20722,4.8397,4.90962,2.82924,45.7258,met
+   tt_3v0_m40_rlow_clow,1.224,5.09288,5.05414,5.11022,1.10108,5.0336,5.11007,3.3799,48.4244,met
+   tt_3v0_m40_rlow_chigh,1.176,4.90344,4.86057,4.92394,1.29241,4.83295,4.95644,2.63047,47.2756,met
+   tt_3v0_m40_rlow_chigh,1.224,5.10312,5.05457,5.12168,1.315,5.0295,5.13298,3.13083,52.8031,met
+   tt_3v0_m40_rhigh_clow,1.176,4.91175,4.87284,4.93514,1.26842,4.843,4.96633,2.78056,42.1426,met
+   tt_3v0_m40_rhigh_clow,1.224,5.11158,5.06904,5.13847,1.35816,5.03847,5.15311,3.3795,44.402,met
+   tt_3v0_m40_rhigh_chigh,1.176,4.92825,4.88046,4.95269,1.46556,4.83968,5.01474,2.63109,43.0075,met
+   tt_3v0_m40_rhigh_chigh,1.224,5.12888,5.07972,5.15624,1.49194,5.03563,5.21083,3.18025,47.218,met
+   tt_3v0_p85_rlow_clow,1.176,4.8781,4.83975,4.8994,1.22291,4.82343,4.89271,2.63247,49.8155,met
+   tt_3v0_p85_rlow_clow,1.224,5.07648,5.03731,5.09941,1.22335,5.01777,5.08502,3.2314,52.1143,met
+   tt_3v0_p85_rlow_chigh,1.176,4.88771,4.84603,4.90831,1.27418,4.81829,4.91976,2.48339,51.036,met
+   tt_3v0_p85_rlow_chigh,1.224,5.08605,5.04075,5.11235,1.40775,5.01328,5.12057,2.98363,55.4551,met
+   tt_3v0_p85_rhigh_clow,1.176,4.89401,4.85643,4.91268,1.14953,4.82693,4.95885,2.63209,44.7265,met
+   tt_3v0_p85_rhigh_clow,1.224,5.09402,5.05486,5.12018,1.28229,5.0222,5.14066,3.1827,48.4014,met
+   tt_3v0_p85_rhigh_chigh,1.176,4.91169,4.8649,4.93843,1.49702,4.82405,5.00671,2.48431,46.5205,met
+   tt_3v0_p85_rhigh_chigh,1.224,5.11283,5.06381,5.14044,1.49862,5.01971,5.19995,3.03252,51.1962,met
+   tt_3v6_m40_rlow_clow,1.176,4.90724,4.86289,4.93349,1.43869,4.84646,4.924,1.87291,49.2123,met
+   tt_3v6_m40_rlow_clow,1.224,5.10171,5.06006,5.12494,1.27175,5.03901,5.10781,2.06067,48.9463,met
+   tt_3v6_m40_rlow_chigh,1.176,4.91323,4.86286,4.94101,1.59059,4.83844,4.9391,2.30053,50.1717,met
+   tt_3v6_m40_rlow_chigh,1.224,5.10758,5.05718,5.13452,1.51414,5.03847,5.13608,2.30343,52.3283,met
+   tt_3v6_m40_rhigh_clow,1.176,4.91466,4.87189,4.94303,1.4475,4.85454,4.94564,2.2965,44.483,met
+   tt_3v6_m40_rhigh_clow,1.224,5.11454,5.07434,5.1413,1.3092,5.04903,5.13521,2.19723,44.2319,met
+   tt_3v6_m40_rhigh_chigh,1.176,4.9317,4.8815,4.96242,1.64091,4.85578,4.99647,2.55362,46.6929,met
+   tt_3v6_m40_rhigh_chigh,1.224,5.12744,5.07715,5.16137,1.64267,5.04735,5.2057,2.44715,46.6841,met
+   tt_3v6_p85_rlow_clow,1.176,4.89324,4.85068,4.9195,1.4064,4.83062,4.90849,1.74076,52.8962,met
+   tt_3v6_p85_rlow_clow,1.224,5.08888,5.04806,5.11118,1.24027,5.02529,5.10839,1.95603,54.7753,met
+   tt_3v6_p85_rlow_chigh,1.176,4.89832,4.84994,4.93133,1.66152,4.82821,4.94994,2.1574,53.919,met
+   tt_3v6_p85_rlow_chigh,1.224,5.09156,5.04556,5.11719,1.407,5.02431,5.10627,2.37818,56.2833,met
+   tt_3v6_p85_rhigh_clow,1.176,4.90709,4.86433,4.9341,1.42172,4.83897,4.95302,2.10171,47.7544,met
+   tt_3v6_p85_rhigh_clow,1.224,5.09753,5.05566,5.12155,1.29246,5.03453,5.1414,2.31187,49.8712,met
+   tt_3v6_p85_rhigh_chigh,1.176,4.91729,4.86731,4.94741,1.62898,4.84238,5.00265,2.67126,50.2396,met
+   tt_3v6_p85_rhigh_chigh,1.224,5.11622,5.0635,5.14589,1.61034,5.03951,5.17983,2.54976,50.2119,met
+   ss_3v0_m40_rlow_clow,1.176,4.89947,4.86189,4.91746,1.13432,4.84155,4.91164,2.8814,46.0773,met
+   ss_3v0_m40_rlow_clow,1.224,5.09613,5.05743,5.1177,1.18283,5.03634,5.10315,3.48044,47.4148,met
+   ss_3v0_m40_rlow_chigh,1.176,4.90719,4.86285,4.93078,1.38435,4.83277,4.9625,2.68282,46.4826,met
+   ss_3v0_m40_rlow_chigh,1.224,5.1057,5.06199,5.13137,1.35895,5.02909,5.14253,3.23111,52.0991,met
+   ss_3v0_m40_rhigh_clow,1.176,4.9161,4.87796,4.94064,1.27506,4.84729,4.97138,2.88095,41.3676,met
+   ss_3v0_m40_rhigh_clow,1.224,5.11556,5.07672,5.13794,1.19679,5.03979,5.1604,3.48005,44.6978,met
+   ss_3v0_m40_rhigh_chigh,1.176,4.93176,4.88385,4.95822,1.50797,4.84258,5.01978,2.68356,42.2265,met
+   ss_3v0_m40_rhigh_chigh,1.224,5.13366,5.0847,5.16287,1.52257,5.03536,5.21666,3.23195,46.4445,met
+   ss_3v0_p85_rlow_clow,1.176,4.8804,4.84151,4.90223,1.2441,4.82503,4.89774,2.68425,48.6059,met
+   ss_3v0_p85_rlow_clow,1.224,5.07859,5.04026,5.09899,1.15641,5.01899,5.09052,3.28296,51.1281,met
+   ss_3v0_p85_rlow_chigh,1.176,4.88932,4.8443,4.91115,1.36722,4.81814,4.93291,2.53452,51.5816,met
+   ss_3v0_p85_rlow_chigh,1.224,5.08778,5.04183,5.10863,1.31303,5.01502,5.11337,3.03474,54.3595,met
+   ss_3v0_p85_rhigh_clow,1.176,4.89685,4.85843,4.91836,1.22379,4.82964,4.94668,2.68383,43.6059,met
+   ss_3v0_p85_rhigh_clow,1.224,5.09726,5.056,5.123,1.3145,5.02491,5.13311,3.28255,47.2636,met
+   ss_3v0_p85_rhigh_chigh,1.176,4.91403,4.86576,4.942,1.55136,4.82474,4.99401,2.53556,45.4564,met
+   ss_3v0_p85_rhigh_chigh,1.224,5.11391,5.06761,5.14081,1.43156,5.02063,5.19323,3.08399,48.551,met
+   ss_3v6_m40_rlow_clow,1.176,4.90989,4.86787,4.93408,1.34855,4.8459,4.92558,1.94063,48.1442,met
+   ss_3v6_m40_rlow_clow,1.224,5.09954,5.05669,5.12241,1.28885,5.0407,5.11662,1.97592,49.8574,met
+   ss_3v6_m40_rlow_chigh,1.176,4.91325,4.86373,4.94253,1.60396,4.8462,4.95217,2.16988,51.2743,met
+   ss_3v6_m40_rlow_chigh,1.224,5.10988,5.06112,5.13689,1.48279,5.03754,5.12213,2.17198,51.2849,met
+   ss_3v6_m40_rhigh_clow,1.176,4.92218,4.87808,4.95097,1.48099,4.86346,4.95651,2.35688,43.2564,met
+   ss_3v6_m40_rhigh_clow,1.224,5.11572,5.07304,5.1409,1.32653,5.05516,5.14628,2.28613,45.0482,met
+   ss_3v6_m40_rhigh_chigh,1.176,4.93448,4.87839,4.96789,1.81374,4.85384,5.0116,2.67173,45.539,met
+   ss_3v6_m40_rhigh_chigh,1.224,5.1311,5.08177,5.15958,1.51643,5.05146,5.19017,2.55523,45.6012,met
+   ss_3v6_p85_rlow_clow,1.176,4.89828,4.85528,4.92358,1.39438,4.83298,4.91357,1.83405,49.637,met
+   ss_3v6_p85_rlow_clow,1.224,5.09002,5.04969,5.11193,1.22294,5.02726,5.10046,1.8644,51.4718,met
+   ss_3v6_p85_rlow_chigh,1.176,4.90138,4.85114,4.92791,1.56625,4.82803,4.93231,2.2706,52.5308,met
+   ss_3v6_p85_rlow_chigh,1.224,5.09385,5.04323,5.12541,1.61326,5.02588,5.12786,2.27437,54.9794,met
+   ss_3v6_p85_rhigh_clow,1.176,4.90816,4.86682,4.93636,1.41675,4.84178,4.93713,2.23926,46.4761,met
+   ss_3v6_p85_rhigh_clow,1.224,5.10247,5.06297,5.12842,1.28263,5.03394,5.127,2.40469,46.5843,met
+   ss_3v6_p85_rhigh_chigh,1.176,4.91955,4.87215,4.95168,1.6166,4.84318,4.98579,2.51142,49.0712,met
+   ss_3v6_p85_rhigh_chigh,1.224,5.11527,5.06629,5.14793,1.596,5.04077,5.16558,2.71682,51.3393,met
+   ff_3v0_m40_rlow_clow,1.176,4.89084,4.85323,4.90851,1.13037,4.83652,4.90518,2.7291,46.809,met
+   ff_3v0_m40_rlow_clow,1.224,5.08984,5.05095,5.11198,1.19904,5.02846,5.09889,3.32838,49.6788,met
+   ff_3v0_m40_rlow_chigh,1.176,4.90022,4.85662,4.91975,1.28845,4.82947,4.94583,2.57925,49.7325,met
+   ff_3v0_m40_rlow_chigh,1.224,5.09975,5.05401,5.12099,1.31344,5.0253,5.14359,3.07968,52.4481,met
+   ff_3v0_m40_rhigh_clow,1.176,4.90849,4.87136,4.93228,1.24098,4.8407,4.95575,2.72886,41.8774,met
+   ff_3v0_m40_rhigh_clow,1.224,5.10775,5.06799,5.12908,1.19591,5.03521,5.14295,3.32807,45.5948,met
+   ff_3v0_m40_rhigh_chigh,1.176,4.92541,4.88019,4.95124,1.44241,4.83745,5.00627,2.57993,43.8492,met
+   ff_3v0_m40_rhigh_chigh,1.224,5.12667,5.07929,5.15449,1.46676,5.0352,5.20179,3.12882,46.767,met
+   ff_3v0_p85_rlow_clow,1.176,4.87536,4.83925,4.89059,1.05311,4.8212,4.89046,2.58162,51.0957,met
+   ff_3v0_p85_rlow_clow,1.224,5.07346,5.03549,5.09688,1.21014,5.01564,5.08465,3.18056,52.4137,met
+   ff_3v0_p85_rlow_chigh,1.176,4.88486,4.84362,4.90251,1.20552,4.8185,4.93389,2.43209,53.9632,met
+   ff_3v0_p85_rlow_chigh,1.224,5.08426,5.04459,5.10858,1.25873,5.01287,5.12706,2.93234,56.9513,met
+   ff_3v0_p85_rhigh_clow,1.176,4.89234,4.85148,4.91638,1.3265,4.8247,4.94444,2.5814,45.9831,met
+   ff_3v0_p85_rhigh_clow,1.224,5.09028,5.0537,5.11019,1.10973,5.02078,5.13074,3.13129,49.8572,met
+   ff_3v0_p85_rhigh_chigh,1.176,4.90959,4.86208,4.9309,1.40175,4.82535,4.99642,2.92869,47.8069,met
+   ff_3v0_p85_rhigh_chigh,1.224,5.10945,5.06489,5.13608,1.39328,5.02162,5.18853,2.98171,51.0189,met
+   ff_3v6_m40_rlow_clow,1.176,4.90103,4.85815,4.92679,1.40055,4.84739,4.92192,1.98662,48.3317,met
+   ff_3v6_m40_rlow_clow,1.224,5.09369,5.05224,5.11725,1.27625,5.03949,5.11759,2.01927,51.8407,met
+   ff_3v6_m40_rlow_chigh,1.176,4.90944,4.86111,4.93815,1.5694,4.84306,4.96323,2.22064,51.1073,met
+   ff_3v6_m40_rlow_chigh,1.224,5.10234,5.05355,5.12849,1.4686,5.03617,5.1169,2.21124,53.4324,met
+   ff_3v6_m40_rhigh_clow,1.176,4.9173,4.87316,4.94421,1.445,4.8536,4.96462,2.15708,45.1307,met
+   ff_3v6_m40_rhigh_clow,1.224,5.1086,5.0616,5.13818,1.49903,5.04524,5.14977,2.3493,47.0272,met
+   ff_3v6_m40_rhigh_chigh,1.176,4.93071,4.87942,4.96691,1.77438,4.85025,5.01592,2.40291,45.219,met
+   ff_3v6_m40_rhigh_chigh,1.224,5.12564,5.07432,5.15708,1.61461,5.0497,5.19178,2.62182,49.9359,met
+   ff_3v6_p85_rlow_clow,1.176,4.89249,4.84974,4.91727,1.38026,4.82823,4.90875,1.82354,52.1781,met
+   ff_3v6_p85_rlow_clow,1.224,5.08423,5.04467,5.10614,1.20913,5.02291,5.09559,1.85974,54.115,met
+   ff_3v6_p85_rlow_chigh,1.176,4.89588,4.8463,4.92228,1.55208,4.83481,4.92433,2.2559,55.1905,met
+   ff_3v6_p85_rlow_chigh,1.224,5.09337,5.04662,5.11845,1.41029,5.02392,5.12035,2.24138,57.4957,met
+   ff_3v6_p85_rhigh_clow,1.176,4.89851,4.85664,4.92597,1.41537,4.83941,4.935,2.27348,49.1568,met
+   ff_3v6_p85_rhigh_clow,1.224,5.09563,5.04989,5.12412,1.45665,5.03158,5.12346,2.19061,49.1803,met
+   ff_3v6_p85_rhigh_chigh,1.176,4.91549,4.86908,4.94772,1.59983,4.84004,4.98129,2.50586,51.5753,met
+   ff_3v6_p85_rhigh_chigh,1.224,5.11283,5.05989,5.14701,1.70406,5.03606,5.19222,2.3892,53.8992,met
+   sf_3v0_m40_rlow_clow,1.176,4.88495,4.84675,4.90599,1.2127,4.82958,4.89996,2.67971,46.071,met
+   sf_3v0_m40_rlow_clow,1.224,5.08366,5.04605,5.10671,1.19324,5.02794,5.09076,3.27896,48.5252,met
+   sf_3v0_m40_rlow_chigh,1.176,4.89659,4.8548,4.91609,1.25177,4.82795,4.93382,2.52978,48.8175,met
+   sf_3v0_m40_rlow_chigh,1.224,5.09512,5.05451,5.1192,1.26968,5.0217,5.13358,3.03009,52.7896,met
+   sf_3v0_m40_rhigh_clow,1.176,4.90166,4.86132,4.92116,1.22084,4.8353,4.94734,2.67943,41.3092,met
+   sf_3v0_m40_rhigh_clow,1.224,5.10262,5.06078,5.12808,1.31883,5.0289,5.15409,3.22968,44.5886,met
+   sf_3v0_m40_rhigh_chigh,1.176,4.92031,4.87714,4.94747,1.42947,4.83433,4.9967,2.53045,42.9932,met
+   sf_3v0_m40_rhigh_chigh,1.224,5.12212,5.07884,5.14774,1.34523,5.0311,5.19337,3.07969,45.7285,met
+   sf_3v0_p85_rlow_clow,1.176,4.86924,4.83391,4.88534,1.05616,4.81538,4.88562,2.53264,51.1908,met
+   sf_3v0_p85_rlow_clow,1.224,5.06786,5.03118,5.08945,1.14989,5.01053,5.0782,3.13122,52.1505,met
+   sf_3v0_p85_rlow_chigh,1.176,4.8799,4.83657,4.90323,1.36609,4.81492,4.91675,2.38404,51.1125,met
+   sf_3v0_p85_rlow_chigh,1.224,5.0781,5.03658,5.09662,1.18241,5.00831,5.11657,2.88396,56.9945,met
+   sf_3v0_p85_rhigh_clow,1.176,4.88451,4.84889,4.90465,1.1414,4.8202,4.93559,2.53218,44.8884,met
+   sf_3v0_p85_rhigh_clow,1.224,5.08461,5.04486,5.10626,1.20765,5.01535,5.11953,3.13071,48.4291,met
+   sf_3v0_p85_rhigh_chigh,1.176,4.90393,4.86135,4.92887,1.37675,4.81743,4.98198,2.43215,46.6933,met
+   sf_3v0_p85_rhigh_chigh,1.224,5.10398,5.05987,5.12836,1.3419,5.01537,5.17898,2.93258,49.616,met
+   sf_3v6_m40_rlow_clow,1.176,4.89701,4.85414,4.92271,1.40017,4.83613,4.91622,1.88118,49.2624,met
+   sf_3v6_m40_rlow_clow,1.224,5.0879,5.04766,5.10898,1.20524,5.02983,5.1052,1.91375,49.2813,met
+   sf_3v6_m40_rlow_chigh,1.176,4.90468,4.85207,4.93552,1.70144,4.8365,4.93588,2.3222,50.2976,met
+   sf_3v6_m40_rlow_chigh,1.224,5.10179,5.05341,5.12837,1.46922,5.02981,5.13232,2.29565,52.4092,met
+   sf_3v6_m40_rhigh_clow,1.176,4.91246,4.86979,4.94094,1.44832,4.84826,4.94409,2.28619,44.3113,met
+   sf_3v6_m40_rhigh_clow,1.224,5.10471,5.06419,5.12938,1.277,5.03829,5.13164,2.43711,46.1535,met
+   sf_3v6_m40_rhigh_chigh,1.176,4.9241,4.87016,4.95814,1.7866,4.84863,4.99348,2.57028,46.7521,met
+   sf_3v6_m40_rhigh_chigh,1.224,5.11998,5.07407,5.1489,1.46148,5.04498,5.16959,2.45802,46.7955,met
+   sf_3v6_p85_rlow_clow,1.176,4.88556,4.84307,4.91098,1.39005,4.82546,4.90242,1.70254,53.1159,met
+   sf_3v6_p85_rlow_clow,1.224,5.07641,5.03665,5.09727,1.19398,5.01767,5.10139,1.93851,54.9663,met
+   sf_3v6_p85_rlow_chigh,1.176,4.8903,4.84301,4.92316,1.63896,4.82847,4.93686,2.10581,56.4085,met
+   sf_3v6_p85_rlow_chigh,1.224,5.08501,5.04074,5.11065,1.37473,5.01885,5.09513,2.32243,56.3331,met
+   sf_3v6_p85_rhigh_clow,1.176,4.89494,4.85214,4.92128,1.41253,4.83166,4.94492,2.08815,47.9179,met
+   sf_3v6_p85_rhigh_clow,1.224,5.08975,5.04422,5.1181,1.45149,5.02523,5.13325,2.272,49.9598,met
+   sf_3v6_p85_rhigh_chigh,1.176,4.91154,4.85992,4.94453,1.7225,4.83391,4.99092,2.6038,50.4479,met
+   sf_3v6_p85_rhigh_chigh,1.224,5.10839,5.05906,5.13838,1.5528,5.03207,5.17154,2.50195,50.332,met
+   fs_3v0_m40_rlow_clow,1.176,4.90645,4.86782,4.92425,1.14994,4.84792,4.92054,2.98046,47.0704,met
+   fs_3v0_m40_rlow_clow,1.224,5.1037,5.06481,5.12256,1.13154,5.04103,5.10977,3.57963,48.2694,met
+   fs_3v0_m40_rlow_chigh,1.176,4.91288,4.86441,4.9334,1.40422,4.84339,4.94615,2.78123,49.0345,met
+   fs_3v0_m40_rlow_chigh,1.224,5.11266,5.07038,5.13268,1.21839,5.03362,5.15148,3.28141,51.5996,met
+   fs_3v0_m40_rhigh_clow,1.176,4.9235,4.88065,4.94661,1.33982,4.85311,4.97496,2.93119,42.3266,met
+   fs_3v0_m40_rhigh_clow,1.224,5.12318,5.08353,5.14769,1.25233,5.04877,5.16663,3.53012,45.5355,met
+   fs_3v0_m40_rhigh_chigh,1.176,4.93857,4.89084,4.96519,1.5056,4.84847,5.02701,2.78183,43.1053,met
+   fs_3v0_m40_rhigh_chigh,1.224,5.13872,5.08877,5.16488,1.48107,5.04283,5.2253,3.33045,45.8179,met
+   fs_3v0_p85_rlow_clow,1.176,4.88762,4.84824,4.90448,1.15077,4.83225,4.90326,2.78196,49.9206,met
+   fs_3v0_p85_rlow_clow,1.224,5.08572,5.04511,5.10932,1.26258,5.02358,5.10409,3.33235,52.4943,met
+   fs_3v0_p85_rlow_chigh,1.176,4.89576,4.85169,4.91448,1.2825,4.82398,4.94369,2.58398,52.7178,met
+   fs_3v0_p85_rlow_chigh,1.224,5.09459,5.0506,5.11787,1.32055,5.02165,5.12331,3.08424,55.6752,met
+   fs_3v0_p85_rhigh_clow,1.176,4.90542,4.86126,4.9309,1.41958,4.83494,4.95611,2.73323,44.7578,met
+   fs_3v0_p85_rhigh_clow,1.224,5.10302,5.058,5.12671,1.34655,5.02924,5.14439,3.3318,48.5356,met
+   fs_3v0_p85_rhigh_chigh,1.176,4.92068,4.87349,4.94582,1.4699,4.83109,5.00337,2.58485,46.5187,met
+   fs_3v0_p85_rhigh_chigh,1.224,5.12167,5.07126,5.15117,1.56023,5.02679,5.20092,3.13322,49.6959,met
+   fs_3v6_m40_rlow_clow,1.176,4.91343,4.86853,4.93906,1.43529,4.85483,4.93154,2.03347,49.1826,met
+   fs_3v6_m40_rlow_clow,1.224,5.10947,5.06683,5.13431,1.32062,5.05079,5.12772,2.04371,50.8555,met
+   fs_3v6_m40_rlow_chigh,1.176,4.91821,4.87002,4.94728,1.5709,4.847,4.96722,2.2915,50.1408,met
+   fs_3v6_m40_rlow_chigh,1.224,5.1132,5.06335,5.13932,1.48571,5.04366,5.13242,2.27071,52.2495,met
+   fs_3v6_m40_rhigh_clow,1.176,4.92789,4.88528,4.95322,1.37872,4.86606,4.96639,2.18969,44.2242,met
+   fs_3v6_m40_rhigh_clow,1.224,5.12191,5.07393,5.15209,1.52617,5.05686,5.15861,2.367,46.1195,met
+   fs_3v6_m40_rhigh_chigh,1.176,4.93989,4.88648,4.97717,1.83589,4.86538,5.02555,2.47073,46.7688,met
+   fs_3v6_m40_rhigh_chigh,1.224,5.13575,5.08376,5.1678,1.6364,5.05431,5.20667,2.68293,48.9172,met
+   fs_3v6_p85_rlow_clow,1.176,4.9035,4.85913,4.93021,1.44959,4.839,4.92043,1.93937,53.1185,met
+   fs_3v6_p85_rlow_clow,1.224,5.09518,5.05399,5.11781,1.25257,5.03339,5.11447,1.96864,54.891,met
+   fs_3v6_p85_rlow_chigh,1.176,4.90677,4.85937,4.93849,1.61247,4.83256,4.95692,2.16275,54.0547,met
+   fs_3v6_p85_rlow_chigh,1.224,5.10023,5.05252,5.12641,1.4486,5.03038,5.1123,2.3869,56.3273,met
+   fs_3v6_p85_rhigh_clow,1.176,4.91356,4.86885,4.94066,1.46132,4.84509,4.95818,2.38156,47.9025,met
+   fs_3v6_p85_rhigh_clow,1.224,5.10928,5.06824,5.13567,1.31973,5.04162,5.14317,2.2839,49.8597,met
+   fs_3v6_p85_rhigh_chigh,1.176,4.9264,4.87098,4.95935,1.79388,4.84759,5.00673,2.65359,50.2654,met
+   fs_3v6_p85_rhigh_chigh,1.224,5.12331,5.06928,5.15341,1.64217,5.04256,5.18434,2.55766,50.2811,met
 
 .. csv-table:: Terminal voltage, junctions and transfers at every corner and VREF
    :header: "Corner", "VREF", "vpump_over_vdd_v", "vmax_v", "well_forward_v", "well_forward_ramp_v", "low_decisions", "transfers", "decisions_without_one_transfer", "transfers_not_asked", "transfers_per_low", "dead_time_min_ns", "dead_time_mean_ns", "Failure"
    :widths: 18 5 6 6 6 6 6 6 6 6 6 6 19
 
-   tt_3v0_m40_rlow_clow,1.176,-0.00992952,5.09603,0.219644,0.209654,68,68,0,0,1,3.456,3.8163,
-   tt_3v0_m40_rlow_clow,1.224,-0.00992802,5.29758,0.229651,0.209653,82,82,0,0,1,3.577,3.82323,
-   tt_3v0_m40_rlow_chigh,1.176,-0.00844036,5.09951,0.184136,0.178918,62,62,0,0,1,4.539,4.93713,
-   tt_3v0_m40_rlow_chigh,1.224,-0.00855925,5.30432,0.185849,0.178918,75,75,0,0,1,4.489,4.90942,
-   tt_3v0_m40_rhigh_clow,1.176,-0.00963008,5.11064,0.185173,0.209363,65,65,0,0,1,3.532,3.83493,
-   tt_3v0_m40_rhigh_clow,1.224,-0.00970837,5.29447,0.19751,0.209363,79,79,0,0,1,3.583,3.81615,
-   tt_3v0_m40_rhigh_chigh,1.176,-0.00823879,5.14055,0.17892,0.178627,60,60,0,1.42109E-14,1,4.685,4.95741,
-   tt_3v0_m40_rhigh_chigh,1.224,-0.00835872,5.33098,0.186746,0.178627,73,73,0,0,1,4.579,4.90735,
-   tt_3v0_p85_rlow_clow,1.176,-0.010404,5.07722,0.211099,0.172655,66,66,0,1.42109E-14,1,4.399,4.91531,
-   tt_3v0_p85_rlow_clow,1.224,-0.0104491,5.27862,0.225643,0.172654,80,80,0,0,1,4.625,4.87076,
-   tt_3v0_p85_rlow_chigh,1.176,-0.00896513,5.09965,0.194581,0.147561,60,60,0,-7.10543E-15,1,5.816,6.22603,
-   tt_3v0_p85_rlow_chigh,1.224,-0.00896812,5.28726,0.198209,0.14756,72,72,0,0,1,5.701,6.20636,
-   tt_3v0_p85_rhigh_clow,1.176,-0.0101284,5.09647,0.210366,0.172434,63,63,0,0,1,4.491,4.93345,
-   tt_3v0_p85_rhigh_clow,1.224,-0.0101736,5.27995,0.210387,0.172434,76,76,0,0,1,4.404,4.87032,
-   tt_3v0_p85_rhigh_chigh,1.176,-0.00871632,5.1198,0.190653,0.147335,58,58,0,-7.10543E-15,1,5.928,6.24227,
-   tt_3v0_p85_rhigh_chigh,1.224,-0.00872353,5.3137,0.192197,0.147334,70,70,0,0,1,5.87,6.21416,
-   tt_3v6_m40_rlow_clow,1.176,-0.0125119,5.14078,0.213176,0.211804,32,32,0,0,1,3.113,3.21465,
-   tt_3v6_m40_rlow_clow,1.224,-0.0124547,5.30358,0.218058,0.211804,37,37,0,0,1,3.08,3.20041,
-   tt_3v6_m40_rlow_chigh,1.176,-0.0106988,5.16873,0.212579,0.180784,29,29,0,-3.55271E-15,1,3.905,4.06753,
-   tt_3v6_m40_rlow_chigh,1.224,-0.0106926,5.3387,0.220826,0.180784,34,34,0,0,1,3.877,4.04493,
-   tt_3v6_m40_rhigh_clow,1.176,-0.0122152,5.15477,0.222064,0.211542,30,30,0,3.55271E-15,1,3.093,3.19554,
-   tt_3v6_m40_rhigh_clow,1.224,-0.0121608,5.36571,0.219064,0.211542,35,35,0,0,1,3.057,3.20361,
-   tt_3v6_m40_rhigh_chigh,1.176,-0.0104455,5.18125,0.213312,0.180515,28,28,0,0,1,3.912,4.06341,
-   tt_3v6_m40_rhigh_chigh,1.224,-0.0103929,5.39593,0.214444,0.180514,33,33,0,0,1,3.889,4.03922,
-   tt_3v6_p85_rlow_clow,1.176,-0.012964,5.137,0.250816,0.175625,30,30,0,0,1,4.015,4.16039,
-   tt_3v6_p85_rlow_clow,1.224,-0.0130247,5.35907,0.250668,0.175624,36,36,0,0,1,3.979,4.15269,
-   tt_3v6_p85_rlow_chigh,1.176,-0.0111923,5.17573,0.238809,0.150163,28,28,0,-3.55271E-15,1,5.085,5.32317,
-   tt_3v6_p85_rlow_chigh,1.224,-0.0111179,5.37896,0.244079,0.150163,33,33,0,7.10543E-15,1,5.077,5.32649,
-   tt_3v6_p85_rhigh_clow,1.176,-0.0126303,5.19545,0.251375,0.175422,29,29,0,7.10543E-15,1,4.005,4.15969,
-   tt_3v6_p85_rhigh_clow,1.224,-0.0127031,5.36088,0.251236,0.175422,34,34,0,0,1,3.968,4.12667,
-   tt_3v6_p85_rhigh_chigh,1.176,-0.0108888,5.2272,0.24113,0.149949,27,27,0,0,1,5.114,5.30894,
-   tt_3v6_p85_rhigh_chigh,1.224,-0.0108366,5.39119,0.244147,0.149949,31,31,0,0,1,5.111,5.33485,
-   ss_3v0_m40_rlow_clow,1.176,-0.00976428,5.09338,0.201619,0.220699,69,69,0,0,1,3.905,4.25987,
-   ss_3v0_m40_rlow_clow,1.224,-0.00969717,5.29584,0.225927,0.220698,83,83,0,0,1,4.026,4.26781,
-   ss_3v0_m40_rlow_chigh,1.176,-0.0083264,5.10003,0.183679,0.187831,63,63,0,0,1,5.033,5.51699,
-   ss_3v0_m40_rlow_chigh,1.224,-0.00833554,5.30651,0.181681,0.187831,76,76,0,0,1,5.164,5.47917,
-   ss_3v0_m40_rhigh_clow,1.176,-0.00950653,5.11024,0.192237,0.220383,67,67,0,0,1,3.967,4.26978,
-   ss_3v0_m40_rhigh_clow,1.224,-0.00943897,5.29601,0.194881,0.220383,80,80,0,0,1,4.07,4.27229,
-   ss_3v0_m40_rhigh_chigh,1.176,-0.00810148,5.14129,0.175837,0.187518,62,62,0,-7.10543E-15,1,5.338,5.54476,
-   ss_3v0_m40_rhigh_chigh,1.224,-0.00811119,5.33298,0.174562,0.187517,74,74,0,1.42109E-14,1,5.272,5.48237,
-   ss_3v0_p85_rlow_clow,1.176,-0.0102506,5.0876,0.22168,0.183182,66,66,0,0,1,4.998,5.45689,
-   ss_3v0_p85_rlow_clow,1.224,-0.0103572,5.2887,0.229139,0.183182,80,80,0,0,1,5.192,5.49105,
-   ss_3v0_p85_rlow_chigh,1.176,-0.00882444,5.10603,0.189519,0.156381,60,60,0,0,1,6.476,6.96634,
-   ss_3v0_p85_rlow_chigh,1.224,-0.00887675,5.29298,0.189934,0.156381,73,73,0,0,1,6.367,6.90738,
-   ss_3v0_p85_rhigh_clow,1.176,-0.00996787,5.10033,0.205633,0.182942,64,64,0,0,1,5.035,5.47267,
-   ss_3v0_p85_rhigh_clow,1.224,-0.0100776,5.28787,0.206118,0.182941,77,77,0,0,1,5.014,5.47414,
-   ss_3v0_p85_rhigh_chigh,1.176,-0.00856992,5.12568,0.190029,0.156136,59,59,0,7.10543E-15,1,6.592,6.98216,
-   ss_3v0_p85_rhigh_chigh,1.224,-0.00862404,5.31967,0.190221,0.156136,71,71,0,0,1,6.664,6.9228,
-   ss_3v6_m40_rlow_clow,1.176,-0.0121907,5.14212,0.212676,0.222796,33,33,0,0,1,3.404,3.52161,
-   ss_3v6_m40_rlow_clow,1.224,-0.0122083,5.30469,0.210901,0.222796,38,38,0,7.10543E-15,1,3.37,3.51102,
-   ss_3v6_m40_rlow_chigh,1.176,-0.0104633,5.13119,0.204834,0.189728,30,30,0,-3.55271E-15,1,4.289,4.46497,
-   ss_3v6_m40_rlow_chigh,1.224,-0.0104506,5.34716,0.213105,0.189728,35,35,0,0,1,4.283,4.45049,
-   ss_3v6_m40_rhigh_clow,1.176,-0.011906,5.15963,0.20718,0.222514,31,31,0,-3.55271E-15,1,3.41,3.50903,
-   ss_3v6_m40_rhigh_clow,1.224,-0.0118968,5.3614,0.210809,0.222514,36,36,0,0,1,3.384,3.51134,
-   ss_3v6_m40_rhigh_chigh,1.176,-0.0102082,5.20752,0.209446,0.189439,29,29,0,0,1,4.289,4.44623,
-   ss_3v6_m40_rhigh_chigh,1.224,-0.0101965,5.36146,0.214679,0.189439,34,34,0,7.10543E-15,1,4.285,4.44378,
-   ss_3v6_p85_rlow_clow,1.176,-0.0128073,5.15055,0.242488,0.186159,31,31,0,-3.55271E-15,1,4.432,4.59531,
-   ss_3v6_p85_rlow_clow,1.224,-0.0128031,5.33347,0.243596,0.186159,36,36,0,7.10543E-15,1,4.385,4.5598,
-   ss_3v6_p85_rlow_chigh,1.176,-0.010929,5.17477,0.223665,0.158984,28,28,0,3.55271E-15,1,5.597,5.788,
-   ss_3v6_p85_rlow_chigh,1.224,-0.0109057,5.35199,0.220519,0.158983,33,33,0,0,1,5.58,5.77039,
-   ss_3v6_p85_rhigh_clow,1.176,-0.0124842,5.18619,0.245539,0.185939,29,29,0,0,1,4.429,4.57325,
-   ss_3v6_p85_rhigh_clow,1.224,-0.0124741,5.37024,0.246069,0.185939,34,34,0,0,1,4.407,4.56914,
-   ss_3v6_p85_rhigh_chigh,1.176,-0.0106412,5.18811,0.221385,0.158753,27,27,0,3.55271E-15,1,5.598,5.79844,
-   ss_3v6_p85_rhigh_chigh,1.224,-0.0106214,5.40578,0.220606,0.158753,32,32,0,0,1,5.519,5.74497,
-   ff_3v0_m40_rlow_clow,1.176,-0.0101263,5.08025,0.220204,0.199004,67,67,0,1.42109E-14,1,3.126,3.45409,
-   ff_3v0_m40_rlow_clow,1.224,-0.0101453,5.28627,0.222155,0.199004,81,81,0,0,1,3.188,3.44695,
-   ff_3v0_m40_rlow_chigh,1.176,-0.00868059,5.09636,0.188472,0.169924,61,61,0,7.10543E-15,1,4.181,4.46109,
-   ff_3v0_m40_rlow_chigh,1.224,-0.00867879,5.30081,0.192715,0.169924,74,74,0,0,1,4.106,4.43983,
-   ff_3v0_m40_rhigh_clow,1.176,-0.00988011,5.10911,0.18626,0.198735,64,64,0,0,1,3.179,3.46551,
-   ff_3v0_m40_rhigh_clow,1.224,-0.0099009,5.29146,0.201149,0.198735,78,78,0,0,1,3.121,3.43877,
-   ff_3v0_m40_rhigh_chigh,1.176,-0.00846667,5.13811,0.18812,0.169655,59,59,0,-7.10543E-15,1,4.243,4.47288,
-   ff_3v0_m40_rhigh_chigh,1.224,-0.00846611,5.32755,0.184128,0.169655,72,72,0,1.42109E-14,1,4.086,4.45083,
-   ff_3v0_p85_rlow_clow,1.176,-0.0107251,5.08047,0.219444,0.162223,65,65,0,0,1,4.044,4.3995,
-   ff_3v0_p85_rlow_clow,1.224,-0.0107114,5.2923,0.231761,0.162222,79,79,0,0,1,4.152,4.3915,
-   ff_3v0_p85_rlow_chigh,1.176,-0.00909353,5.09736,0.206546,0.138794,59,59,0,0,1,5.39,5.61462,
-   ff_3v0_p85_rlow_chigh,1.224,-0.00914694,5.29565,0.206574,0.138793,72,72,0,0,1,5.114,5.57735,
-   ff_3v0_p85_rhigh_clow,1.176,-0.0104535,5.10175,0.21572,0.162022,62,62,0,0,1,4.086,4.4111,
-   ff_3v0_p85_rhigh_clow,1.224,-0.0104718,5.2886,0.214221,0.162021,76,76,0,0,1,4.01,4.39132,
-   ff_3v0_p85_rhigh_chigh,1.176,-0.00885601,5.11772,0.207633,0.138586,57,57,0,0,1,5.283,5.61698,
-   ff_3v0_p85_rhigh_chigh,1.224,-0.00890091,5.32352,0.205868,0.138586,70,70,0,0,1,5.249,5.57548,
-   ff_3v6_m40_rlow_clow,1.176,-0.0127359,5.12716,0.217164,0.201221,31,31,0,7.10543E-15,1,2.862,2.95795,
-   ff_3v6_m40_rlow_clow,1.224,-0.0127746,5.33274,0.217958,0.201221,37,37,0,0,1,2.829,2.94948,
-   ff_3v6_m40_rlow_chigh,1.176,-0.0109559,5.1542,0.215692,0.171745,29,29,0,0,1,3.621,3.76053,
-   ff_3v6_m40_rlow_chigh,1.224,-0.010903,5.32721,0.213549,0.171745,33,33,0,0,1,3.603,3.73666,
-   ff_3v6_m40_rhigh_clow,1.176,-0.012446,5.15063,0.221455,0.200978,30,30,0,0,1,2.857,2.96273,
-   ff_3v6_m40_rhigh_clow,1.224,-0.0124433,5.35352,0.217532,0.200978,35,35,0,0,1,2.839,2.94891,
-   ff_3v6_m40_rhigh_chigh,1.176,-0.0107083,5.16612,0.212065,0.171495,28,28,0,7.10543E-15,1,3.622,3.74309,
-   ff_3v6_m40_rhigh_chigh,1.224,-0.0106328,5.38422,0.215727,0.171494,32,32,0,0,1,3.59,3.73195,
-   ff_3v6_p85_rlow_clow,1.176,-0.0133298,5.17946,0.254324,0.165184,30,30,0,3.55271E-15,1,3.698,3.83663,
-   ff_3v6_p85_rlow_clow,1.224,-0.013376,5.35152,0.253573,0.165184,35,35,0,0,1,3.646,3.78332,
-   ff_3v6_p85_rlow_chigh,1.176,-0.0114724,5.2111,0.24684,0.141399,27,27,0,3.55271E-15,1,4.643,4.84465,
-   ff_3v6_p85_rlow_chigh,1.224,-0.0113597,5.36267,0.245723,0.141398,32,32,0,0,1,4.629,4.87185,
-   ff_3v6_p85_rhigh_clow,1.176,-0.0130097,5.19813,0.25414,0.164999,28,28,0,3.55271E-15,1,3.711,3.8176,
-   ff_3v6_p85_rhigh_clow,1.224,-0.0130574,5.39889,0.253592,0.164999,33,33,0,0,1,3.64,3.79307,
-   ff_3v6_p85_rhigh_chigh,1.176,-0.0112002,5.20118,0.244955,0.1412,26,26,0,0,1,4.647,4.8467,
-   ff_3v6_p85_rhigh_chigh,1.224,-0.0110831,5.41245,0.246427,0.1412,31,31,0,0,1,4.634,4.86579,
-   sf_3v0_m40_rlow_clow,1.176,-0.00972624,5.08469,0.215197,0.226899,66,66,0,0,1,3.489,3.92164,
-   sf_3v0_m40_rlow_clow,1.224,-0.00978981,5.27583,0.214024,0.226899,80,80,0,0,1,3.59,3.89586,
-   sf_3v0_m40_rlow_chigh,1.176,-0.00830129,5.11044,0.177543,0.193722,61,61,0,-7.10543E-15,1,4.715,5.11369,
-   sf_3v0_m40_rlow_chigh,1.224,-0.00834005,5.29466,0.191198,0.193722,73,73,0,0,1,4.618,5.09522,
-   sf_3v0_m40_rhigh_clow,1.176,-0.00945898,5.10317,0.185117,0.226565,64,64,0,0,1,3.541,3.93851,
-   sf_3v0_m40_rhigh_clow,1.224,-0.00959364,5.2873,0.197946,0.226565,77,77,0,0,1,3.494,3.88494,
-   sf_3v0_m40_rhigh_chigh,1.176,-0.00806921,5.13079,0.176135,0.193394,59,59,0,1.42109E-14,1,4.895,5.11167,
-   sf_3v0_m40_rhigh_chigh,1.224,-0.00814575,5.32216,0.173453,0.193393,71,71,0,0,1,4.717,5.11784,
-   sf_3v0_p85_rlow_clow,1.176,-0.0102256,5.06801,0.219752,0.189109,64,64,0,0,1,4.513,4.99468,
-   sf_3v0_p85_rlow_clow,1.224,-0.010263,5.28542,0.232372,0.189109,78,78,0,0,1,4.391,4.97147,
-   sf_3v0_p85_rlow_chigh,1.176,-0.0088129,5.10093,0.184597,0.161617,58,58,0,-7.10543E-15,1,5.894,6.43332,
-   sf_3v0_p85_rlow_chigh,1.224,-0.00879555,5.2861,0.19625,0.161617,71,71,0,0,1,5.828,6.35621,
-   sf_3v0_p85_rhigh_clow,1.176,-0.00994462,5.08535,0.206425,0.188853,61,61,0,0,1,4.589,5.00882,
-   sf_3v0_p85_rhigh_clow,1.224,-0.00998348,5.28116,0.211102,0.188853,75,75,0,0,1,4.493,4.97699,
-   sf_3v0_p85_rhigh_chigh,1.176,-0.00862522,5.12093,0.185871,0.161359,57,57,0,0,1,6.067,6.45741,
-   sf_3v0_p85_rhigh_chigh,1.224,-0.00854781,5.31432,0.189201,0.161359,69,69,0,1.42109E-14,1,5.98,6.38461,
-   sf_3v6_m40_rlow_clow,1.176,-0.0123279,5.15146,0.214768,0.229016,31,31,0,3.55271E-15,1,3.19,3.30572,
-   sf_3v6_m40_rlow_clow,1.224,-0.0123119,5.30836,0.218779,0.229016,36,36,0,7.10543E-15,1,3.182,3.29233,
-   sf_3v6_m40_rlow_chigh,1.176,-0.0105023,5.16927,0.198993,0.195518,28,28,0,0,1,4.015,4.16591,
-   sf_3v6_m40_rlow_chigh,1.224,-0.0104255,5.3401,0.21046,0.195518,33,33,0,7.10543E-15,1,4.021,4.1701,
-   sf_3v6_m40_rhigh_clow,1.176,-0.0120077,5.16167,0.213849,0.228717,29,29,0,0,1,3.176,3.2985,
-   sf_3v6_m40_rhigh_clow,1.224,-0.011952,5.36676,0.214045,0.228717,34,34,0,0,1,3.16,3.30098,
-   sf_3v6_m40_rhigh_chigh,1.176,-0.010229,5.17806,0.213754,0.195216,27,27,0,0,1,4.006,4.16588,
-   sf_3v6_m40_rhigh_chigh,1.224,-0.0101772,5.39553,0.206761,0.195215,32,32,0,0,1,3.98,4.17331,
-   sf_3v6_p85_rlow_clow,1.176,-0.0128628,5.14539,0.246276,0.19198,30,30,0,3.55271E-15,1,4.102,4.25378,
-   sf_3v6_p85_rlow_clow,1.224,-0.012856,5.34768,0.24715,0.19198,35,35,0,0,1,4.058,4.23275,
-   sf_3v6_p85_rlow_chigh,1.176,-0.0109575,5.14893,0.237912,0.164121,27,27,0,0,1,5.198,5.43294,
-   sf_3v6_p85_rlow_chigh,1.224,-0.0109901,5.37847,0.236033,0.164121,32,32,0,0,1,5.185,5.41585,
-   sf_3v6_p85_rhigh_clow,1.176,-0.0125354,5.20316,0.246962,0.191748,28,28,0,0,1,4.103,4.26077,
-   sf_3v6_p85_rhigh_clow,1.224,-0.0125406,5.34917,0.247076,0.191747,33,33,0,7.10543E-15,1,4.051,4.22141,
-   sf_3v6_p85_rhigh_chigh,1.176,-0.0106935,5.21645,0.235866,0.163879,26,26,0,0,1,5.193,5.41194,
-   sf_3v6_p85_rhigh_chigh,1.224,-0.0107243,5.37505,0.2394,0.163879,31,31,0,-3.55271E-15,1,5.177,5.398,
-   fs_3v0_m40_rlow_clow,1.176,-0.0102475,5.09175,0.212276,0.206195,71,71,0,0,1,3.359,3.72005,
-   fs_3v0_m40_rlow_clow,1.224,-0.0102164,5.29292,0.224146,0.206195,85,85,0,0,1,3.529,3.76608,
-   fs_3v0_m40_rlow_chigh,1.176,-0.00871782,5.10047,0.192944,0.174659,64,64,0,0,1,4.422,4.77783,
-   fs_3v0_m40_rlow_chigh,1.224,-0.00868297,5.30728,0.190868,0.174659,77,77,0,0,1,4.377,4.78056,
-   fs_3v0_m40_rhigh_clow,1.176,-0.00999405,5.10908,0.19162,0.205919,68,68,0,0,1,3.432,3.73273,
-   fs_3v0_m40_rhigh_clow,1.224,-0.00996151,5.30986,0.195643,0.205919,81,81,0,0,1,3.517,3.76469,
-   fs_3v0_m40_rhigh_chigh,1.176,-0.00846571,5.14189,0.182121,0.174387,63,63,0,0,1,4.532,4.79025,
-   fs_3v0_m40_rhigh_chigh,1.224,-0.00852485,5.3337,0.183733,0.174386,75,75,0,0,1,4.51,4.78578,
-   fs_3v0_p85_rlow_clow,1.176,-0.0106854,5.09558,0.225142,0.172937,67,67,0,0,1,4.386,4.83753,
-   fs_3v0_p85_rlow_clow,1.224,-0.0106743,5.29821,0.235459,0.172937,81,81,0,0,1,4.591,4.82131,
-   fs_3v0_p85_rlow_chigh,1.176,-0.0091897,5.0907,0.1986,0.146715,61,61,0,0,1,5.61,6.08584,
-   fs_3v0_p85_rlow_chigh,1.224,-0.00914459,5.29827,0.199484,0.146715,74,74,0,1.42109E-14,1,5.553,6.09695,
-   fs_3v0_p85_rhigh_clow,1.176,-0.0104093,5.11001,0.213926,0.17273,65,65,0,0,1,4.44,4.85346,
-   fs_3v0_p85_rhigh_clow,1.224,-0.0104007,5.28997,0.215056,0.17273,78,78,0,0,1,4.519,4.82788,
-   fs_3v0_p85_rhigh_chigh,1.176,-0.00894521,5.13211,0.19419,0.146503,60,60,0,0,1,5.798,6.09455,
-   fs_3v0_p85_rhigh_chigh,1.224,-0.00890294,5.32447,0.194529,0.146503,72,72,0,1.42109E-14,1,5.664,6.09512,
-   fs_3v6_m40_rlow_clow,1.176,-0.0127075,5.12341,0.21579,0.208002,34,34,0,0,1,3.024,3.13717,
-   fs_3v6_m40_rlow_clow,1.224,-0.0127744,5.32854,0.223542,0.208002,39,39,0,0,1,3.001,3.1259,
-   fs_3v6_m40_rlow_chigh,1.176,-0.0109441,5.16712,0.210742,0.176191,31,31,0,3.55271E-15,1,3.809,3.96042,
-   fs_3v6_m40_rlow_chigh,1.224,-0.010889,5.3454,0.214578,0.176191,35,35,0,0,1,3.82,3.96291,
-   fs_3v6_m40_rhigh_clow,1.176,-0.0124168,5.14099,0.21575,0.207754,32,32,0,0,1,3.01,3.13574,
-   fs_3v6_m40_rhigh_clow,1.224,-0.0124303,5.34333,0.223564,0.207754,37,37,0,0,1,3.022,3.12222,
-   fs_3v6_m40_rhigh_chigh,1.176,-0.0106916,5.1754,0.20785,0.175939,30,30,0,-3.55271E-15,1,3.817,3.95572,
-   fs_3v6_m40_rhigh_chigh,1.224,-0.0106682,5.38772,0.209812,0.175938,34,34,0,0,1,3.814,3.94871,
-   fs_3v6_p85_rlow_clow,1.176,-0.0132042,5.1394,0.255052,0.175643,32,32,0,0,1,3.965,4.08738,
-   fs_3v6_p85_rlow_clow,1.224,-0.0131407,5.35392,0.255922,0.175642,37,37,0,0,1,3.925,4.08313,
-   fs_3v6_p85_rlow_chigh,1.176,-0.0112427,5.16411,0.246887,0.149027,29,29,0,0,1,4.963,5.22539,
-   fs_3v6_p85_rlow_chigh,1.224,-0.0113162,5.3966,0.244226,0.149027,34,34,0,0,1,4.968,5.23381,
-   fs_3v6_p85_rhigh_clow,1.176,-0.0128764,5.2236,0.254198,0.175452,30,30,0,0,1,3.943,4.08324,
-   fs_3v6_p85_rhigh_clow,1.224,-0.0128937,5.35864,0.255146,0.175452,35,35,0,0,1,3.929,4.08191,
-   fs_3v6_p85_rhigh_chigh,1.176,-0.0109657,5.22214,0.235711,0.148826,28,28,0,-3.55271E-15,1,4.962,5.19097,
-   fs_3v6_p85_rhigh_chigh,1.224,-0.0110378,5.39248,0.243187,0.148826,32,32,0,0,1,4.95,5.21577,
+   limit,,at least -0.3 V at VREF 0.0 V,,,,,,,,,,,
+   tt_3v0_m40_rlow_clow,1.176,-0.00980193,5.1973,0.326292,0.213732,87,87,0,0,1,2.147,2.70268,
+   tt_3v0_m40_rlow_clow,1.224,-0.00979285,5.38725,0.310609,0.213713,99,99,0,0,1,2.098,2.65547,
+   tt_3v0_m40_rlow_chigh,1.176,-0.00839658,5.19836,0.327948,0.182846,80,80,0,0,1,2.905,3.57624,
+   tt_3v0_m40_rlow_chigh,1.224,-0.00842932,5.40403,0.328408,0.182831,92,92,0,1.42109E-14,1,2.667,3.51244,
+   tt_3v0_m40_rhigh_clow,1.176,-0.00954263,5.21328,0.333141,0.213399,82,82,0,1.42109E-14,1,2.131,2.69186,
+   tt_3v0_m40_rhigh_clow,1.224,-0.00952809,5.41625,0.342976,0.21338,95,95,0,0,1,2.097,2.64649,
+   tt_3v0_m40_rhigh_chigh,1.176,-0.00818906,5.22337,0.341243,0.1825,76,76,0,1.42109E-14,1,2.84,3.55917,
+   tt_3v0_m40_rhigh_chigh,1.224,-0.00820025,5.42548,0.344519,0.182484,88,88,0,0,1,2.646,3.49858,
+   tt_3v0_p85_rlow_clow,1.176,-0.0102594,5.19677,0.335217,0.176046,85,85,0,0,1,2.955,3.57917,
+   tt_3v0_p85_rlow_clow,1.224,-0.0102646,5.40182,0.342813,0.176031,97,97,0,0,1,2.866,3.55505,
+   tt_3v0_p85_rlow_chigh,1.176,-0.00883149,5.20056,0.335867,0.150804,78,78,0,0,1,3.891,4.68797,
+   tt_3v0_p85_rlow_chigh,1.224,-0.00879918,5.4001,0.347292,0.150791,90,90,0,0,1,3.632,4.61127,
+   tt_3v0_p85_rhigh_clow,1.176,-0.00996418,5.20358,0.339983,0.175784,80,80,0,0,1,2.941,3.56522,
+   tt_3v0_p85_rhigh_clow,1.224,-0.00994798,5.41269,0.351853,0.175768,93,93,0,1.42109E-14,1,2.858,3.54338,
+   tt_3v0_p85_rhigh_chigh,1.176,-0.00852873,5.21451,0.347818,0.150525,73,73,0,1.42109E-14,1,3.825,4.66191,
+   tt_3v0_p85_rhigh_chigh,1.224,-0.0085394,5.42226,0.359927,0.150512,86,86,0,0,1,3.608,4.59394,
+   tt_3v6_m40_rlow_clow,1.176,-0.012121,5.19579,0.319684,0.216003,48,48,0,0,1,2.32,2.48832,
+   tt_3v6_m40_rlow_clow,1.224,-0.0121365,5.39613,0.328733,0.215987,54,54,0,7.10543E-15,1,2.171,2.35679,
+   tt_3v6_m40_rlow_chigh,1.176,-0.0104844,5.19349,0.319299,0.184779,43,43,0,0,1,3.097,3.32088,
+   tt_3v6_m40_rlow_chigh,1.224,-0.0104886,5.38823,0.319645,0.184766,48,48,0,0,1,2.928,3.18954,
+   tt_3v6_m40_rhigh_clow,1.176,-0.0117875,5.20079,0.32241,0.215692,43,43,0,0,1,2.323,2.48744,
+   tt_3v6_m40_rhigh_clow,1.224,-0.0118323,5.40008,0.325067,0.215676,49,49,0,0,1,2.142,2.35846,
+   tt_3v6_m40_rhigh_chigh,1.176,-0.0102178,5.21716,0.320981,0.184447,39,39,0,0,1,3.076,3.32384,
+   tt_3v6_m40_rhigh_chigh,1.224,-0.0101974,5.41648,0.333306,0.184434,44,44,0,0,1,2.888,3.18714,
+   tt_3v6_p85_rlow_clow,1.176,-0.0125733,5.19198,0.329078,0.179123,46,46,0,0,1,3.126,3.35332,
+   tt_3v6_p85_rlow_clow,1.224,-0.0126029,5.37153,0.273245,0.17911,53,53,0,0,1,2.899,3.19411,
+   tt_3v6_p85_rlow_chigh,1.176,-0.0109499,5.19653,0.325753,0.153498,41,41,0,0,1,4.078,4.3576,
+   tt_3v6_p85_rlow_chigh,1.224,-0.0109363,5.39394,0.326366,0.153487,47,47,0,0,1,3.817,4.19585,
+   tt_3v6_p85_rhigh_clow,1.176,-0.0122408,5.21998,0.338933,0.178873,42,42,0,0,1,3.062,3.34777,
+   tt_3v6_p85_rhigh_clow,1.224,-0.0122189,5.3961,0.334259,0.17886,48,48,0,0,1,2.857,3.20877,
+   tt_3v6_p85_rhigh_chigh,1.176,-0.0106515,5.23611,0.328896,0.153225,37,37,0,0,1,4.01,4.35216,
+   tt_3v6_p85_rhigh_chigh,1.224,-0.0106405,5.42028,0.333304,0.153214,43,43,0,0,1,3.817,4.20528,
+   ss_3v0_m40_rlow_clow,1.176,-0.00964,5.20388,0.323398,0.224957,88,88,0,1.42109E-14,1,2.391,2.96568,
+   ss_3v0_m40_rlow_clow,1.224,-0.0096285,5.39747,0.329156,0.224937,100,100,0,0,1,2.35,2.97706,
+   ss_3v0_m40_rlow_chigh,1.176,-0.00826002,5.20024,0.323935,0.19199,81,81,0,0,1,3.305,4.01078,
+   ss_3v0_m40_rlow_chigh,1.224,-0.00826279,5.4089,0.334565,0.191973,93,93,0,0,1,3.008,3.94219,
+   ss_3v0_m40_rhigh_clow,1.176,-0.00936276,5.21392,0.328948,0.224598,83,83,0,0,1,2.374,2.95585,
+   ss_3v0_m40_rhigh_clow,1.224,-0.00933285,5.41973,0.339364,0.224579,96,96,0,0,1,2.349,2.96599,
+   ss_3v0_m40_rhigh_chigh,1.176,-0.00801973,5.22312,0.336305,0.19162,77,77,0,0,1,3.233,3.99514,
+   ss_3v0_m40_rhigh_chigh,1.224,-0.00802515,5.42852,0.342247,0.191603,89,89,0,0,1,2.963,3.9225,
+   ss_3v0_p85_rlow_clow,1.176,-0.0101222,5.19522,0.332253,0.186775,86,86,0,0,1,3.301,3.99782,
+   ss_3v0_p85_rlow_clow,1.224,-0.0101155,5.39808,0.339633,0.186759,98,98,0,0,1,3.207,3.9739,
+   ss_3v0_p85_rlow_chigh,1.176,-0.00872861,5.19995,0.342635,0.159812,79,79,0,0,1,4.448,5.30021,
+   ss_3v0_p85_rlow_chigh,1.224,-0.0086991,5.39865,0.342517,0.159798,91,91,0,1.42109E-14,1,4.135,5.2026,
+   ss_3v0_p85_rhigh_clow,1.176,-0.00981793,5.20811,0.33832,0.186493,81,81,0,0,1,3.298,3.98283,
+   ss_3v0_p85_rhigh_clow,1.224,-0.00981395,5.41159,0.348871,0.186476,94,94,0,0,1,3.194,3.95906,
+   ss_3v0_p85_rhigh_chigh,1.176,-0.00846003,5.21474,0.345394,0.159514,74,74,0,0,1,4.346,5.2639,
+   ss_3v0_p85_rhigh_chigh,1.224,-0.00842115,5.4252,0.353901,0.1595,87,87,0,0,1,4.087,5.18447,
+   ss_3v6_m40_rlow_clow,1.176,-0.0118859,5.19741,0.316274,0.227177,49,49,0,0,1,2.564,2.71206,
+   ss_3v6_m40_rlow_clow,1.224,-0.0118817,5.38211,0.31054,0.227161,55,55,0,-7.10543E-15,1,2.417,2.59228,
+   ss_3v6_m40_rlow_chigh,1.176,-0.0102576,5.19373,0.317259,0.193983,43,43,0,7.10543E-15,1,3.43,3.62012,
+   ss_3v6_m40_rlow_chigh,1.224,-0.0102488,5.38644,0.315697,0.193969,49,49,0,0,1,3.249,3.51504,
+   ss_3v6_m40_rhigh_clow,1.176,-0.0115599,5.19838,0.318914,0.226845,44,44,0,0,1,2.545,2.71407,
+   ss_3v6_m40_rhigh_clow,1.224,-0.0115533,5.39798,0.321662,0.226828,50,50,0,0,1,2.365,2.58775,
+   ss_3v6_m40_rhigh_chigh,1.176,-0.010056,5.22684,0.318496,0.19363,39,39,0,0,1,3.365,3.61158,
+   ss_3v6_m40_rhigh_chigh,1.224,-0.00997915,5.40058,0.322883,0.193616,45,45,0,0,1,3.214,3.51658,
+   ss_3v6_p85_rlow_clow,1.176,-0.0123466,5.19347,0.325836,0.189864,47,47,0,0,1,3.425,3.67882,
+   ss_3v6_p85_rlow_clow,1.224,-0.0122979,5.39531,0.334724,0.18985,53,53,0,0,1,3.19,3.52155,
+   ss_3v6_p85_rlow_chigh,1.176,-0.0106781,5.19925,0.324446,0.162509,42,42,0,0,1,4.487,4.79059,
+   ss_3v6_p85_rlow_chigh,1.224,-0.0106608,5.38535,0.325278,0.162498,47,47,0,0,1,4.259,4.62859,
+   ss_3v6_p85_rhigh_clow,1.176,-0.0119968,5.20522,0.328641,0.189595,42,42,0,0,1,3.4,3.68343,
+   ss_3v6_p85_rhigh_clow,1.224,-0.0119408,5.39949,0.339105,0.189581,48,48,0,0,1,3.229,3.52344,
+   ss_3v6_p85_rhigh_chigh,1.176,-0.0104136,5.22447,0.332078,0.162218,38,38,0,0,1,4.46,4.78032,
+   ss_3v6_p85_rhigh_chigh,1.224,-0.0103971,5.43209,0.337152,0.162207,43,43,0,0,1,4.218,4.62528,
+   ff_3v0_m40_rlow_clow,1.176,-0.0100124,5.20415,0.330376,0.202888,87,87,0,0,1,1.936,2.44081,
+   ff_3v0_m40_rlow_clow,1.224,-0.0100095,5.40424,0.337549,0.20287,99,99,0,0,1,1.894,2.40158,
+   ff_3v0_m40_rlow_chigh,1.176,-0.00861073,5.20313,0.332736,0.173605,79,79,0,0,1,2.557,3.20201,
+   ff_3v0_m40_rlow_chigh,1.224,-0.0086119,5.40523,0.340247,0.17359,92,92,0,1.42109E-14,1,2.39,3.14622,
+   ff_3v0_m40_rhigh_clow,1.176,-0.0097535,5.21554,0.336448,0.202577,82,82,0,-1.42109E-14,1,1.919,2.43005,
+   ff_3v0_m40_rhigh_clow,1.224,-0.00975318,5.41992,0.347043,0.202559,95,95,0,0,1,1.886,2.39263,
+   ff_3v0_m40_rhigh_chigh,1.176,-0.00838646,5.22368,0.342065,0.173282,75,75,0,0,1,2.516,3.18671,
+   ff_3v0_m40_rhigh_chigh,1.224,-0.00835521,5.4292,0.349199,0.173267,88,88,0,0,1,2.37,3.13565,
+   ff_3v0_p85_rlow_clow,1.176,-0.0104893,5.19663,0.337437,0.165419,85,85,0,0,1,2.655,3.21671,
+   ff_3v0_p85_rlow_clow,1.224,-0.010476,5.39759,0.344549,0.165405,97,97,0,0,1,2.578,3.19788,
+   ff_3v0_p85_rlow_chigh,1.176,-0.0089894,5.19679,0.338343,0.141852,77,77,0,0,1,3.456,4.19259,
+   ff_3v0_p85_rlow_chigh,1.224,-0.0090251,5.39616,0.336956,0.141839,90,90,0,0,1,3.249,4.12214,
+   ff_3v0_p85_rhigh_clow,1.176,-0.0101933,5.20979,0.351154,0.165178,80,80,0,0,1,2.633,3.20882,
+   ff_3v0_p85_rhigh_clow,1.224,-0.0101917,5.41483,0.354185,0.165163,93,93,0,0,1,2.575,3.18849,
+   ff_3v0_p85_rhigh_chigh,1.176,-0.00873761,5.21294,0.348623,0.141592,73,73,0,0,1,3.395,4.17338,
+   ff_3v0_p85_rhigh_chigh,1.224,-0.00877491,5.42262,0.355746,0.141579,86,86,0,0,1,3.233,4.10903,
+   ff_3v6_m40_rlow_clow,1.176,-0.012406,5.19762,0.324562,0.20522,47,47,0,0,1,2.171,2.29494,
+   ff_3v6_m40_rlow_clow,1.224,-0.0124395,5.36212,0.257853,0.205206,53,53,0,7.10543E-15,1,1.972,2.15899,
+   ff_3v6_m40_rlow_chigh,1.176,-0.0107804,5.19244,0.322288,0.175504,42,42,0,0,1,2.865,3.04993,
+   ff_3v6_m40_rlow_chigh,1.224,-0.010758,5.393,0.322171,0.175492,48,48,0,0,1,2.673,2.91348,
+   ff_3v6_m40_rhigh_clow,1.176,-0.0120999,5.20448,0.326595,0.204928,43,43,0,0,1,2.102,2.28643,
+   ff_3v6_m40_rhigh_clow,1.224,-0.0121418,5.40022,0.329837,0.204914,48,48,0,0,1,1.945,2.16737,
+   ff_3v6_m40_rhigh_chigh,1.176,-0.0105211,5.21776,0.331854,0.175192,38,38,0,0,1,2.798,3.04137,
+   ff_3v6_m40_rhigh_chigh,1.224,-0.0105166,5.41407,0.329328,0.17518,44,44,0,0,1,2.655,2.92,
+   ff_3v6_p85_rlow_clow,1.176,-0.012934,5.19243,0.330081,0.168484,46,46,0,-7.10543E-15,1,2.823,3.06189,
+   ff_3v6_p85_rlow_clow,1.224,-0.0129203,5.39454,0.339114,0.168471,52,52,0,0,1,2.682,2.92636,
+   ff_3v6_p85_rlow_chigh,1.176,-0.0111913,5.20108,0.330197,0.144544,41,41,0,0,1,3.693,3.97161,
+   ff_3v6_p85_rlow_chigh,1.224,-0.0111977,5.39124,0.329191,0.144533,47,47,0,-7.10543E-15,1,3.499,3.82069,
+   ff_3v6_p85_rhigh_clow,1.176,-0.0125819,5.21584,0.332265,0.168251,41,41,0,0,1,2.83,3.06742,
+   ff_3v6_p85_rhigh_clow,1.224,-0.012588,5.41111,0.343741,0.168238,47,47,0,0,1,2.598,2.9324,
+   ff_3v6_p85_rhigh_chigh,1.176,-0.0108892,5.23518,0.336134,0.144289,37,37,0,0,1,3.652,3.97696,
+   ff_3v6_p85_rhigh_chigh,1.224,-0.0108839,5.43373,0.334925,0.144279,42,42,0,0,1,3.413,3.82835,
+   sf_3v0_m40_rlow_clow,1.176,-0.00957132,5.18568,0.320868,0.231281,86,86,0,1.42109E-14,1,2.123,2.66814,
+   sf_3v0_m40_rlow_clow,1.224,-0.00959629,5.38487,0.327597,0.231261,98,98,0,0,1,2.075,2.65686,
+   sf_3v0_m40_rlow_chigh,1.176,-0.00823726,5.19156,0.322771,0.197917,79,79,0,0,1,2.759,3.55018,
+   sf_3v0_m40_rlow_chigh,1.224,-0.0082331,5.39826,0.332483,0.1979,91,91,0,0,1,2.593,3.49045,
+   sf_3v0_m40_rhigh_clow,1.176,-0.00930567,5.19774,0.326904,0.230905,81,81,0,0,1,2.111,2.65668,
+   sf_3v0_m40_rhigh_clow,1.224,-0.00932487,5.40158,0.336856,0.230885,94,94,0,0,1,2.07,2.64712,
+   sf_3v0_m40_rhigh_chigh,1.176,-0.00800655,5.21246,0.340217,0.197532,74,74,0,0,1,2.712,3.5334,
+   sf_3v0_m40_rhigh_chigh,1.224,-0.00800446,5.41781,0.346015,0.197515,87,87,0,-1.42109E-14,1,2.574,3.47527,
+   sf_3v0_p85_rlow_clow,1.176,-0.0101173,5.18776,0.342687,0.192825,84,84,0,0,1,2.875,3.53412,
+   sf_3v0_p85_rlow_clow,1.224,-0.0101207,5.39225,0.340303,0.192808,96,96,0,0,1,2.807,3.5159,
+   sf_3v0_p85_rlow_chigh,1.176,-0.00871392,5.18343,0.331731,0.165178,77,77,0,1.42109E-14,1,3.706,4.60455,
+   sf_3v0_p85_rlow_chigh,1.224,-0.00870065,5.39081,0.342036,0.165163,89,89,0,1.42109E-14,1,3.51,4.53055,
+   sf_3v0_p85_rhigh_clow,1.176,-0.00982016,5.19692,0.33799,0.192528,79,79,0,1.42109E-14,1,2.861,3.5224,
+   sf_3v0_p85_rhigh_clow,1.224,-0.00982488,5.39769,0.348228,0.19251,92,92,0,0,1,2.799,3.50301,
+   sf_3v0_p85_rhigh_chigh,1.176,-0.00845199,5.20744,0.349757,0.164864,72,72,0,0,1,3.655,4.58367,
+   sf_3v0_p85_rhigh_chigh,1.224,-0.00843906,5.41331,0.355792,0.16485,85,85,0,0,1,3.48,4.51436,
+   sf_3v6_m40_rlow_clow,1.176,-0.0119666,5.18634,0.31536,0.233515,47,47,0,0,1,2.341,2.51251,
+   sf_3v6_m40_rlow_clow,1.224,-0.0119708,5.38887,0.323981,0.233498,53,53,0,0,1,2.142,2.39216,
+   sf_3v6_m40_rlow_chigh,1.176,-0.0103267,5.17522,0.314399,0.199795,42,42,0,0,1,3.148,3.36657,
+   sf_3v6_m40_rlow_chigh,1.224,-0.0103216,5.3802,0.315353,0.199781,47,47,0,0,1,2.907,3.21342,
+   sf_3v6_m40_rhigh_clow,1.176,-0.0116642,5.19197,0.317711,0.233167,42,42,0,0,1,2.304,2.51123,
+   sf_3v6_m40_rhigh_clow,1.224,-0.0115961,5.39035,0.328353,0.23315,48,48,0,0,1,2.085,2.40383,
+   sf_3v6_m40_rhigh_chigh,1.176,-0.0100691,5.21568,0.316091,0.199429,38,38,0,0,1,3.07,3.3624,
+   sf_3v6_m40_rhigh_chigh,1.224,-0.0100584,5.40643,0.327581,0.199415,43,43,0,0,1,2.881,3.21503,
+   sf_3v6_p85_rlow_clow,1.176,-0.0124855,5.17821,0.326091,0.195811,46,46,0,0,1,3.148,3.36294,
+   sf_3v6_p85_rlow_clow,1.224,-0.01246,5.36375,0.29657,0.195797,52,52,0,0,1,2.872,3.19272,
+   sf_3v6_p85_rlow_chigh,1.176,-0.0108019,5.18517,0.323979,0.167776,40,40,0,0,1,4.046,4.3736,
+   sf_3v6_p85_rlow_chigh,1.224,-0.010809,5.3843,0.332792,0.167764,46,46,0,-7.10543E-15,1,3.813,4.19223,
+   sf_3v6_p85_rhigh_clow,1.176,-0.0121521,5.21146,0.336441,0.19553,41,41,0,0,1,3.015,3.36587,
+   sf_3v6_p85_rhigh_clow,1.224,-0.0121512,5.38718,0.33952,0.195515,47,47,0,7.10543E-15,1,2.832,3.19974,
+   sf_3v6_p85_rhigh_chigh,1.176,-0.0105102,5.23221,0.332168,0.167472,37,37,0,0,1,3.992,4.37947,
+   sf_3v6_p85_rhigh_chigh,1.224,-0.0105191,5.40851,0.337304,0.16746,42,42,0,7.10543E-15,1,3.761,4.21014,
+   fs_3v0_m40_rlow_clow,1.176,-0.0100394,5.21715,0.33228,0.210106,89,89,0,0,1,2.198,2.66445,
+   fs_3v0_m40_rlow_clow,1.224,-0.010042,5.41415,0.338729,0.210088,101,101,0,1.42109E-14,1,2.124,2.66817,
+   fs_3v0_m40_rlow_chigh,1.176,-0.00866675,5.21377,0.333112,0.178368,82,82,0,0,1,2.976,3.64845,
+   fs_3v0_m40_rlow_chigh,1.224,-0.00861472,5.41745,0.334124,0.178353,94,94,0,0,1,2.781,3.55,
+   fs_3v0_m40_rhigh_clow,1.176,-0.0097408,5.22683,0.338313,0.209788,84,84,0,0,1,2.189,2.65503,
+   fs_3v0_m40_rhigh_clow,1.224,-0.00977474,5.43531,0.348837,0.20977,97,97,0,1.42109E-14,1,2.114,2.65949,
+   fs_3v0_m40_rhigh_chigh,1.176,-0.00841479,5.23939,0.345462,0.17804,78,78,0,1.42109E-14,1,2.933,3.6275,
+   fs_3v0_m40_rhigh_chigh,1.224,-0.00839416,5.43697,0.349932,0.178024,90,90,0,0,1,2.741,3.53481,
+   fs_3v0_p85_rlow_clow,1.176,-0.0104876,5.20982,0.337413,0.176212,87,87,0,0,1,3.06,3.64168,
+   fs_3v0_p85_rlow_clow,1.224,-0.0104611,5.38033,0.308902,0.176197,98,98,0,0,1,2.941,3.60663,
+   fs_3v0_p85_rlow_chigh,1.176,-0.0090347,5.20834,0.340405,0.14983,79,79,0,0,1,4.097,4.77656,
+   fs_3v0_p85_rlow_chigh,1.224,-0.00902854,5.4157,0.349711,0.149817,92,92,0,0,1,3.8,4.70508,
+   fs_3v0_p85_rhigh_clow,1.176,-0.0101925,5.22243,0.35243,0.175963,82,82,0,0,1,3.031,3.62614,
+   fs_3v0_p85_rhigh_clow,1.224,-0.0101689,5.42016,0.346189,0.175948,94,94,0,0,1,2.926,3.59681,
+   fs_3v0_p85_rhigh_chigh,1.176,-0.00877546,5.23574,0.357208,0.149565,75,75,0,0,1,3.952,4.7446,
+   fs_3v0_p85_rhigh_chigh,1.224,-0.00876851,5.43618,0.365068,0.149553,88,88,0,1.42109E-14,1,3.761,4.68512,
+   fs_3v6_m40_rlow_clow,1.176,-0.0122327,5.21328,0.325148,0.212003,50,50,0,0,1,2.339,2.43971,
+   fs_3v6_m40_rlow_clow,1.224,-0.0123045,5.35779,0.220293,0.211987,55,55,0,1.42109E-14,1,2.173,2.35351,
+   fs_3v6_m40_rlow_chigh,1.176,-0.0107226,5.20744,0.326296,0.179966,44,44,0,0,1,3.07,3.2568,
+   fs_3v6_m40_rlow_chigh,1.224,-0.0107187,5.40024,0.324857,0.179953,50,50,0,7.10543E-15,1,2.931,3.14655,
+   fs_3v6_m40_rhigh_clow,1.176,-0.0119031,5.21887,0.327367,0.211706,45,45,0,0,1,2.314,2.44108,
+   fs_3v6_m40_rhigh_clow,1.224,-0.0119392,5.41747,0.339097,0.211691,50,50,0,0,1,2.165,2.35268,
+   fs_3v6_m40_rhigh_chigh,1.176,-0.0104485,5.22156,0.327858,0.179651,40,40,0,0,1,3.076,3.25866,
+   fs_3v6_m40_rhigh_chigh,1.224,-0.010431,5.41773,0.332549,0.179638,46,46,0,-7.10543E-15,1,2.886,3.14357,
+   fs_3v6_p85_rlow_clow,1.176,-0.012689,5.20732,0.331369,0.179011,48,48,0,7.10543E-15,1,3.158,3.33926,
+   fs_3v6_p85_rlow_clow,1.224,-0.0127295,5.37133,0.223382,0.178998,54,54,0,0,1,2.966,3.21727,
+   fs_3v6_p85_rlow_chigh,1.176,-0.0110691,5.19907,0.328672,0.152218,42,42,0,0,1,4.132,4.36397,
+   fs_3v6_p85_rlow_chigh,1.224,-0.01107,5.39749,0.329136,0.152207,48,48,0,0,1,3.904,4.2099,
+   fs_3v6_p85_rhigh_clow,1.176,-0.0123926,5.23089,0.333579,0.178773,43,43,0,0,1,3.127,3.3381,
+   fs_3v6_p85_rhigh_clow,1.224,-0.0123922,5.41503,0.343911,0.17876,49,49,0,0,1,2.929,3.22412,
+   fs_3v6_p85_rhigh_chigh,1.176,-0.0107744,5.24898,0.339003,0.15196,38,38,0,0,1,4.112,4.35157,
+   fs_3v6_p85_rhigh_chigh,1.224,-0.0107756,5.42387,0.343208,0.151949,44,44,0,0,1,3.878,4.21502,
 
 .. End of the results written by sweep/pump_table.py.

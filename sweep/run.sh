@@ -5,9 +5,10 @@ cd "$(dirname "$0")/.."
 export PATH="$PWD/.venv/bin:$PATH"
 
 config=sweep/sweep.toml
-bench=${1:?usage: sweep/run.sh rf|pump JOBS [CORNERS]}
+bench=${1:?usage: sweep/run.sh rf|pump JOBS [CORNERS [VREFS]]}
 jobs=${2:-6}
 corners=${3:-}
+vrefs=${4:-}
 
 # each bench's target, folder, table and document
 case $bench in
@@ -18,7 +19,9 @@ case $bench in
     pump)
         target=pump-sweep variable=PUMP_SWEEP out=build/pump_sweep table=sweep/pump_table.py
         doc=doc/pump_sweep.rst
+        # every VREF value of the rows, or those given (the table names the rows' values left out)
         at=$(python3 "$table" --at) || exit 1
+        [[ -n $vrefs ]] && at="vref=$vrefs"
         extra=(--at "$at")
         ;;
     *)
@@ -35,7 +38,7 @@ if ! cmp -s "$out/sweep.toml" "$config"; then
     exit 1
 fi
 
-made="make $target ${variable}_JOBS=$jobs${corners:+ ${variable}_CORNERS=$corners}"
+made="make $target ${variable}_JOBS=$jobs${corners:+ ${variable}_CORNERS=$corners}${vrefs:+ ${variable}_VREFS=$vrefs}"
 if [[ -z $corners ]]; then
     corners=$(python3 sweep/table.py --corners) || exit 1
 fi

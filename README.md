@@ -188,7 +188,7 @@ builds the drawn core with Magic (`make layout`), and runs `signoff run` on ever
 in `signoff/`. Six records are kept outside CI: `make crossings` runs the shortest benches at
 the crossings into `doc/crossings.rst`'s table, `make sweep` runs the rf bench at every
 combination of the ends of the specification's ranges into `doc/sweep.rst`, `make pump-sweep`
-runs the pump bench at the same corners and at the VREF values of its rows (0, 1.176 and 1.224 V) into `doc/pump_sweep.rst`, `make budget` holds
+runs the pump bench at the same corners and at the VREF values of its rows (0, 1.176 and 1.224 V; `PUMP_SWEEP_VREFS` narrows them) into `doc/pump_sweep.rst`, `make budget` holds
 each port side's shunt capacitance against the loss optimum (design notes, Isolation of 25 dB),
 `make long-stress` holds the 18 dBm stress for 1.5 us at ff_hot, and `make calibration` sweeps
 both trim codes with the behavioural model at every corner into `doc/calibration.rst`. `make flow` runs tr_control through the sky130hd
