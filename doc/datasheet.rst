@@ -60,7 +60,8 @@ Pins
    * - EN
      - input
      - VCCD
-     - 1 runs the pump, 0 resets the sequencer with both switches on
+     - 1 runs the pump, 0 resets the sequencer with both switches on. Raised once VDD is in
+       range (Start-up).
    * - MODE_TX
      - input
      - VCCD
@@ -168,6 +169,10 @@ switch is within 2 % of its final level 2.43 us after EN (row gate_settling in t
 2026-12-25`` READY rose 3.7 us after EN at tt, 4.9 us at ss_cold, 5.0 us at ss_hot and 3.0 us at
 ff_hot (``mission.first_ready_us``), and every mode change took 1.9 us from MODE_TX to READY
 (``mission.change_us``).
+
+Raise EN only once VDD is within 3.0 to 3.6 V. The 64-cycle start timeout counts from EN's
+release, not from VDD, so if EN is already high while VDD ramps, the start can end at the timeout
+with the pump stopped, both switches on and READY low; EN must then be dropped and raised again.
 
 Mode change
 ~~~~~~~~~~~

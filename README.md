@@ -159,7 +159,7 @@ reservoir units beside that.
 | VDD | supply | 3.0 to 3.6 V | RF bias, pump, drivers |
 | VCCD | supply | 1.62 to 1.95 V | tr_control and level-shifter inputs |
 | CLK | input | VCCD | 10 MHz pump and sequencer clock |
-| EN | input | VCCD | 1 runs the pump, 0 resets the sequencer with both switches on |
+| EN | input | VCCD | 1 runs the pump, 0 resets the sequencer with both switches on; raised once VDD is in range |
 | MODE_TX | input | VCCD | 1 transmit, 0 receive |
 | TRIM_TX[2:0], TRIM_RX[2:0] | input | VCCD | trim codes of the TX and RX networks |
 | VREF | input | 1.200 V | regulator reference from the bandgap; 0 V stops the pump |
